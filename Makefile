@@ -1,0 +1,45 @@
+# fusedlowpass: build, tests, sign-off
+
+CONFIG := signoff/fusedlowpass.toml
+PYTHON ?= python3
+TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
+
+.PHONY: all setup build test signoff check typical tolerance clean
+
+all: build
+
+# Python packages that the measurement scripts import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
+
+build: setup build/rtl/wake_sequencer_cosim.vvp
+
+build/rtl/wake_sequencer_cosim.vvp: rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s wake_sequencer_cosim -o $@ rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
+
+test: setup
+	PYTHONPATH=python $(PYTHON) -m unittest discover -s tests/python -t .
+
+# every configuration in signoff/, then the open items and each bench's analysis time
+signoff: build
+	status=0; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do signoff run $$config || status=1; done; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
+	for config in $$configs; do \
+	  echo; echo "Analysis time of each bench, $$config:"; \
+	  $(PYTHON) tools/bench_time.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+# the whole macro at the typical corner, one bench after the other
+typical: build
+	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# abstol study of the main benches at tt; its table is kept in doc/tolerance.rst
+tolerance: build
+	$(PYTHON) tools/tolerance_study.py
+
+clean:
+	rm -rf build

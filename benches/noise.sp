@@ -1,0 +1,13 @@
+* noise: output noise of the whole macro from .noise, 0.5 to 250 Hz
+* ngspice has no periodic noise analysis, so this is the noise of the ON state with static controls.
+.include common/macro_on.inc
+VSIG NS NREF dc 0 ac 1
+
+.control
+noise v(out) vsig dec 40 0.5 250 1
+setplot noise2
+let output_noise_uvrms=onoise_total*1e6
+print output_noise_uvrms
+print all
+rusage time
+.endc

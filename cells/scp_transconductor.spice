@@ -1,0 +1,73 @@
+* PMOS source-coupled follower with mirror loads and a complementary output
+.subckt scp_transconductor VDDG VSS VTAIL P O X
+
+* tail, single long device for headroom at 1.08 V
+XMT T VTAIL VDDG VDDG sg13_lv_pmos w=18.9u l=63u ng=3 as=6.43p ad=6.43p ps=38.48u pd=38.48u $ W/L 0.3: 19 nA normal, 310 nA boosted, Vsd,sat under 0.2 V at ss 0 C
+
+* source-coupled quad in two pairs, wells on the common source
+XMA NA P T T sg13_lv_pmos w=8u l=80u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 640 um2 each for flicker, W/L 1/10 keeps the diode side saturated at ff 70 C
+XMB O O T T sg13_lv_pmos w=8u l=80u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gate on its own output
+XMC X P T T sg13_lv_pmos w=8u l=80u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ complementary output, source side
+XMD NB O T T sg13_lv_pmos w=8u l=80u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ complementary output, sink side
+
+* mirror of the free drain into O
+XMNA1 NA NA SA1 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ mirror diode: seven in series, W/L 1/200 keeps Vgs >= 4 UT at ff 70 C
+XMNA2 SA1 NA SA2 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNA3 SA2 NA SA3 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNA4 SA3 NA SA4 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNA5 SA4 NA SA5 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNA6 SA5 NA SA6 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNA7 SA6 NA VSS VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMOA1 O NA SO1 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ sink at O, copy of the free drain, so the tail and its noise cancel
+XMOA2 SO1 NA SO2 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMOA3 SO2 NA SO3 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMOA4 SO3 NA SO4 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMOA5 SO4 NA SO5 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMOA6 SO5 NA SO6 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMOA7 SO6 NA VSS VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+
+* mirror of the second O-side device into X
+XMNB1 NB NB SB1 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ mirror diode of the complementary output
+XMNB2 SB1 NB SB2 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNB3 SB2 NB SB3 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNB4 SB3 NB SB4 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNB5 SB4 NB SB5 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNB6 SB5 NB SB6 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMNB7 SB6 NB VSS VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMXB1 X NB SX1 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ sink at X
+XMXB2 SX1 NB SX2 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMXB3 SX2 NB SX3 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMXB4 SX3 NB SX4 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMXB5 SX4 NB SX5 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMXB6 SX5 NB SX6 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+XMXB7 SX6 NB VSS VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
+
+* estimated wire loads
+XCW1 T VSS cparasitic c=6f
+XCW2 NA VSS cparasitic c=4f
+XCW3 NB VSS cparasitic c=4f
+XCW4 SA1 VSS cparasitic c=1f
+XCW5 SA2 VSS cparasitic c=1f
+XCW6 SA3 VSS cparasitic c=1f
+XCW7 SA4 VSS cparasitic c=1f
+XCW8 SA5 VSS cparasitic c=1f
+XCW9 SA6 VSS cparasitic c=1f
+XCW10 SO1 VSS cparasitic c=1f
+XCW11 SO2 VSS cparasitic c=1f
+XCW12 SO3 VSS cparasitic c=1f
+XCW13 SO4 VSS cparasitic c=1f
+XCW14 SO5 VSS cparasitic c=1f
+XCW15 SO6 VSS cparasitic c=1f
+XCW16 SB1 VSS cparasitic c=1f
+XCW17 SB2 VSS cparasitic c=1f
+XCW18 SB3 VSS cparasitic c=1f
+XCW19 SB4 VSS cparasitic c=1f
+XCW20 SB5 VSS cparasitic c=1f
+XCW21 SB6 VSS cparasitic c=1f
+XCW22 SX1 VSS cparasitic c=1f
+XCW23 SX2 VSS cparasitic c=1f
+XCW24 SX3 VSS cparasitic c=1f
+XCW25 SX4 VSS cparasitic c=1f
+XCW26 SX5 VSS cparasitic c=1f
+XCW27 SX6 VSS cparasitic c=1f
+.ends scp_transconductor

@@ -1,0 +1,146 @@
+Design failures
+===============
+
+Each entry gives what failed, where it showed, its cause and the fix. Figures are from
+schematic runs of ``signoff sim`` at the corner named.
+
+Core
+----
+
+Shared sink line in the core
+  The first core used plain source-coupled pairs with a half-tail NMOS sink on each output,
+  all on one VSINK line from the bias tree. The noise bench gave 124 uVrms at tt on the core
+  alone. The line's own noise (its PMOS copy and NMOS diode) reaches all five sinks at once
+  and adds coherently, about six times over at the output, and each tail's shot noise reaches
+  both the output and the free drain of its pair. Fix: every follower became a source-coupled
+  quad with mirror loads, so each sink is a copy of its own pair's free drain and the tail
+  noise cancels. The core gave 39.7 uVrms with C1 = 200 pF.
+
+Core noise still at the limit
+  With the quad and C1 = 200 pF, C2 = 100 pF the core alone gave 39.7 uVrms at tt, which
+  leaves nothing for the VCM path and the follower. The core's channel noise is about
+  2 n kT/C a node. Fix: C1 = 300 pF, C2 = 150 pF and pair devices of 640 um2. The whole
+  macro then gave 34.1 uVrms at tt.
+
+Wide single-finger devices
+  The tail (W = 18.9 um) and the boost copy in the tree (W = 21 um) were drawn as one finger.
+  The kit's model gives a single finger wider than about 15 um far less current per micron,
+  so the tail carried 2.86 rather than 3 units and the boost copy 39 rather than 15 units.
+  The cutoff sat at 93.8 Hz at tt. Fix: fingers of the unit width (ng = 3 and ng = 15).
+  The cutoff moved to 98.0 Hz.
+
+THD window
+  The thd post script first took every whole period from the start of the record and gave
+  0.89 % at tt, because the first period holds the filter's start-up transient. Fix: the
+  window starts at 100 ms (``--start 0.1``), which gives 0.38 %.
+
+Stop band of the first core topology
+  The first core had the input follower's complementary output feeding a node without a
+  capacitor, and the output follower read that node. The function bench gave only 11.9 dB of
+  rejection at 1 kHz at tt. In that topology the capacitor-free node carries the whole input
+  at high frequency, and the stop band rests on an exact cancellation that a few picofarads of
+  gate capacitance on the node destroy (a hand model gives -13 dB at 1 kHz with 5 pF there).
+  Fix: of the topologies with the same transfer function, the core now uses one in which two
+  followers copy the output onto the far plate of C2 and parasitic capacitance only deepens
+  the stop band. The ac bench gives -63 dB at 1 kHz at tt, and the output noise fell from
+  34.1 to 18.7 uVrms.
+
+Core boost on release
+  BOOST also raised every core tail 16 times through the tree. When BOOST fell, the tails
+  dropped within 0.2 ms while the mirror sinks, which follow through their gate capacitance,
+  lagged. The capacitor-free node of the core fell to 75 mV, VO dipped 50 mV, and the output
+  took until 11.8 ms after EN to come within 1 mV (wakeup bench, tt). A 100 pF capacitor on the
+  tail line, boost factors of 4 and 8, a resistor in the tail line and a shorter CHARGE state
+  left the wake-up between 8.0 and 11.8 ms and the release dip between 13 and 25 mV. Without
+  the core boost the followers start at normal current from the precharge, the offsets they
+  must recover are a few millivolts, and the wake-up is 3.0 ms at tt. Fix: the core boost was
+  taken out of the tree. BOOST still raises the mid-rail buffer's output stage.
+
+Mid-rail buffer
+---------------
+
+Second stage too slow
+  The buffer's second stage was first an NMOS at W/L 1/57. Its output pole sat near 14 kHz and
+  the normal-mode phase margin was 42 degrees at tt and 37 at fast_hot. Fix: W/L 1/20 (two
+  W = 1 um, L = 10 um in series, still Vgs 0.19 V at ff 70 C) and a nulling resistor in series
+  with Cc.
+
+Mirror pole at the crossover
+  The first stage's mirror load was three W = 1.4 um, L = 40 um devices a side. Its 1.8 pF put
+  the mirror pole near 10 kHz, by the crossover. Fix: W = 1 um, L = 28.6 um, 86 um2 a side.
+
+Input wells on the tail
+  With the input pair's wells on its tail node, the 0.3 V step of the tail during precharge
+  kicked the reference by 80 mV through the well capacitance, and VCM overshot by 35 mV and took
+  0.2 ms to recover through the 29 MOhm divider. Fix: the wells sit on VDDG.
+
+Nulling resistor too large
+  A nulling resistor of 2.5 MOhm brought gm1 Rz close to one at slow_cold and flattened the loop
+  gain near 0 dB (gain margin 11 dB). Fix: 1.7 MOhm with Cc = 8.4 pF.
+
+Oscillation in boost after release
+  In the wakeup bench at slow_cold, VCM oscillated between 0.305 and 0.415 V near 1 MHz for
+  all of SETTLE_FAST, and the run took 10 CPU minutes. In boost the 1.7 MOhm nulling resistor
+  and the boosted output stage form a local loop with a gain near 35 that rings near 1 MHz,
+  and with a bare VCM pin it lifts the loop gain back above 0 dB there (-15 degrees of margin
+  at the second crossing). The stability bench missed it, because it always loaded the pin
+  with 5 pF and judged only the first crossing. Fix: BST switches 400 kOhm across the nulling
+  resistor, and the stability bench measures the loop gain with series and shunt injection,
+  with the pin bare and loaded, at every crossing. The wakeup run at slow_cold takes 76 s.
+
+Switch bank and follower
+------------------------
+
+Level-shifter reset
+  A single reset NMOS with its gate on VDDA and its source on the control pin took 1.3 nA for
+  each high input at VDDA 1.32 V, VDDD 1.08 V, ff 70 C. Fix: the complements of RELEASE and
+  BOOST come from inverters supplied by the BIAS_ON pin and are reset by SLEEP in power-down,
+  and BIAS_ON's reset is a stack of three.
+
+Header drop
+  A header sized for 2 uA dropped 14.5 mV at the 3.7 uA that boost drew at slow_hot. Fix: W
+  from 4 um to 7 um, 8.4 mV at 3.7 uA for 0.2 nA more leakage.
+
+Wide follower device
+  A 40 to 80 um single-finger follower had 50 mV more Vsg than a 20 um one, since the kit's
+  model raises the threshold of a very wide finger. Fix: 10 um fingers.
+
+Gate tunnelling in power-down
+  At ff 70 C gate tunnelling is about 3.4 nA/um2 for an NMOS at 1.32 V and 0.4 nA/um2 for a
+  PMOS, and it was first left out of the leakage count. Fix: every device that is on in
+  power-down has the least gate area.
+
+Sequencer and its co-simulation
+-------------------------------
+
+Buffers on the clock input
+  Kit buffers between the clock, enable and reset sources and the ADC bridge tripled the time
+  steps at each clock edge. Fix: the sources drive the bridge through 1 kOhm.
+
+Clock edges and CPU time
+  About 40 time steps a clock period took the function bench to 293 s. Fix: the clock stops
+  2.3 ms after READY, which moved the wake-up time by 4 us at tt.
+
+Time step at CHARGE entry
+  At slow_cold the step into CHARGE stopped with "timestep too small" near the IBIAS mirror,
+  depending on where ngspice put its steps around the co-simulation's events. Fix: a tighter
+  charge tolerance (chgtol) in the sequencer include.
+
+Floor of the tone measurement
+  A -120 dB floor in the tone measurement was below the interpolation error that one tone
+  leaks into the other's bin. Fix: the floor is -80 dB.
+
+Benches
+-------
+
+Temperature in a control section
+  The bias deck used ``temper`` inside ``.control``, where ngspice does not know it. Fix: a
+  behavioural source outside the control section carries the temperature to a node.
+
+Tail current read after a transient
+  The thd deck read a vector of the operating point after the transient, when it is no longer
+  the current plot, and ngspice failed. Fix: the vector is named with its plot (``op1``).
+
+Single-point AC measure
+  The psrr deck measured ``find ... at=50`` on a one-point sweep, which ngspice cannot
+  interpolate. Fix: the figure is printed from the one point.

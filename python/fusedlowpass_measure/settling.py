@@ -1,0 +1,95 @@
+"""Wake-up time: from the rising edge of the enable to the output's last exit from its band around the final value."""
+
+import math
+import sys
+
+import numpy
+
+from .record import LOGIC_SWING, MeasureError, Parser, Record, rising_edges, run
+
+
+def logic_edge(time, values, name):
+    """The time of the one rising edge of a logic column, which must end high."""
+    low, high = float(numpy.min(values)), float(numpy.max(values))
+    if high - low < LOGIC_SWING:
+        raise MeasureError(f"{name} swings {high - low:g} V, too little for a logic level")
+    threshold = (low + high) / 2
+    edges = rising_edges(time, values, threshold)
+    if len(edges) != 1:
+        raise MeasureError(f"{name} rises {len(edges)} times, where exactly one edge was expected")
+    if values[-1] < threshold:
+        raise MeasureError(f"{name} is low at the end of the record")
+    return float(edges[0])
+
+
+def final_value(time, values, window, drift):
+    """The mean over the last window, which must drift by no more than drift."""
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"the record is shorter than the final window of {window:g} s")
+    tail = time >= time[-1] - window
+    spread = float(numpy.ptp(values[tail]))
+    if spread > drift:
+        raise MeasureError(f"the output moves {spread * 1e3:.3g} mV over the last {window * 1e3:g} ms, "
+                           f"more than {drift * 1e3:g} mV, so it has not settled")
+    return float(numpy.trapezoid(values[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+
+
+def settling_time(time, values, start, target, tolerance):
+    """Seconds from start to the last instant when |values - target| exceeds tolerance."""
+    error = values - target
+    outside = numpy.nonzero((numpy.abs(error) > tolerance) & (time >= start))[0]
+    if len(outside) == 0:
+        raise MeasureError(f"the output never leaves the {tolerance * 1e3:g} mV band after the enable, "
+                           f"so there is no wake-up to time")
+    last = int(outside[-1])
+    if last == len(time) - 1:
+        raise MeasureError("the output is outside its band at the end of the record")
+    edge = target + math.copysign(tolerance, error[last])
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def measure(argv):
+    parser = Parser(prog="fusedlowpass_measure.settling", description=__doc__)
+    parser.add_argument("--file", required=True)
+    parser.add_argument("--column", help="output vector (default: the first after time)")
+    enable = parser.add_mutually_exclusive_group(required=True)
+    enable.add_argument("--enable-column", help="enable vector, timed at its rising edge")
+    enable.add_argument("--enable-time", type=float, help="time of the enable's rising edge, s")
+    parser.add_argument("--ready-column", help="READY vector, whose rising edge is printed too")
+    parser.add_argument("--tolerance", type=float, default=1e-3, help="half-width of the band, V")
+    parser.add_argument("--final-window", type=float, default=2e-3, help="end of the record that sets the final value, s")
+    parser.add_argument("--final-drift", type=float, default=1e-4, help="largest movement over the final window, V")
+    parser.add_argument("--name", default="wakeup_ms")
+    parser.add_argument("--ready-name", default="ready_ms")
+    arguments = parser.parse_args(argv)
+    for option in ("tolerance", "final_window", "final_drift"):
+        value = getattr(arguments, option)
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"--{option.replace('_', '-')} must be positive, not {value}")
+
+    record = Record.read(arguments.file)
+    time, output = record.time, record.column(arguments.column)
+    if arguments.enable_column:
+        start = logic_edge(time, record.column(arguments.enable_column), arguments.enable_column)
+    else:
+        start = arguments.enable_time
+        if not time[0] <= start < time[-1]:
+            raise MeasureError(f"--enable-time {start:g} s lies outside the record")
+    target = final_value(time, output, arguments.final_window, arguments.final_drift)
+    figures = [(arguments.name, 1e3 * settling_time(time, output, start, target, arguments.tolerance))]
+    if arguments.ready_column:
+        ready = logic_edge(time, record.column(arguments.ready_column), arguments.ready_column)
+        if ready < start:
+            raise MeasureError(f"{arguments.ready_column} rises before the enable")
+        figures.append((arguments.ready_name, 1e3 * (ready - start)))
+    figures.append((f"{arguments.name}_final_v", target))
+    return figures
+
+
+def main(argv=None):
+    return run(measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

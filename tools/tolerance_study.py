@@ -14,7 +14,7 @@ CONFIG = pathlib.Path("signoff/fusedlowpass.toml")
 BENCHES = ["ac", "noise", "thd", "power", "wakeup"]
 FIGURES = {"ac": ["cutoff_hz"], "noise": ["output_noise_uvrms"], "thd": ["thd_percent"],
            "power": ["active_power_nw"], "wakeup": ["wakeup_ms", "ready_ms"]}
-TOLERANCES = ["1e-12", "1e-13", "1e-14", "1e-15"]
+TOLERANCES = ["1e-12", "1e-13", "1e-14"]
 
 
 def variant(abstol):

@@ -85,6 +85,10 @@ XMUN1 BSTB_N BOOST_HI VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 * VDDG header
 XMH1 HEADER SLEEP VDDA VDDA sg13_lv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ two in series: 8.4 mV at 3.7 uA at ss 70 C, the most boost has drawn, and 0.6 nA off at ff 70 C. L 0.4u leaks least for a given drop
 XMH2 VDDG SLEEP HEADER VDDA sg13_lv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* VDDG pull-down: with the header off, every node of the gated blocks would float on
+* femtoamp leakage, and at ss 0 C the operating point of power-down did not converge
+XMDG1 VDDG SLEEP VDDG_D VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum area: its gate oxide leaks while on, and it only holds leakage
+XMDG2 VDDG_D SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two in series: off while the macro runs
 
 * power-down clamps
 XMCV1 VCM SLEEP CLAMP_V VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum area: gate oxide leaks while on

@@ -31,9 +31,11 @@ what covers each item now and what comes later. "Bench" means a deck in ``benche
        0.9 % THD at slow_cold for a plain pair, and 3.7 % if one follower carries both
        capacitor currents.
      - serious
-     - In the core no follower carries both currents (XC1 carries C1's, the others C2's).
-       The measured slope factor is 1.47 rather than 1.15, which widens the range, and the
-       thd bench gives 0.38 % at tt, so the linear range is not widened yet.
+     - In the core no follower carries both currents: XOUT carries C1's, XIN and XC2 carry
+       C2's and XREP drives no capacitor. The measured slope factor is 1.47 rather than 1.15,
+       which widens the range. The thd bench on the schematic gives 0.33 % at tt and 0.44 % at
+       slow_cold against the 1 % limit, and XOUT peaks at 0.37 of its tanh ceiling, so the
+       linear range is not widened.
      - The thd row at every corner; the thd bench prints each follower's peak current over
        its tanh ceiling. A transistor amplitude sweep at slow_cold is later work.
    * - R3

@@ -110,6 +110,14 @@ Gate tunnelling in power-down
   PMOS, and it was first left out of the leakage count. Fix: every device that is on in
   power-down has the least gate area.
 
+Floating gated rail in power-down
+  With the header off, VDDG and every node of the gated blocks were held only by leakage. At
+  ss 0 C the operating point of power-down, where the wakeup and function benches start,
+  converged only through ngspice's transient fallback, and in one of the eight mismatch samples
+  of the wakeup bench it did not converge at all. Fix: a stacked minimum NMOS on SLEEP pulls
+  VDDG to VSS in power-down. The operating point now converges in gmin stepping in every
+  sample, and the power-down current at ff 70 C went from 2.37 to 2.39 nA.
+
 Sequencer and its co-simulation
 -------------------------------
 

@@ -4,7 +4,7 @@ CONFIG := signoff/fusedlowpass.toml
 PYTHON ?= python3
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build test signoff check typical tolerance clean
+.PHONY: all setup build test signoff check typical tolerance plots clean
 
 all: build
 
@@ -40,6 +40,12 @@ typical: build
 # abstol study of the main benches at tt; its table is kept in doc/tolerance.rst
 tolerance: build
 	$(PYTHON) tools/tolerance_study.py
+
+# the datasheet's curves in doc/plots, from the ac and wakeup benches at tt
+plots: build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) ac wakeup --corner tt --samples 0 --out build/plots
+	$(PYTHON) tools/plot_datasheet.py
 
 clean:
 	rm -rf build

@@ -10,5 +10,8 @@ meas ac passband_db find gain at=1
 let edge=passband_db-3
 meas ac cutoff_hz when gain=edge
 meas ac gain_1khz_db find gain at=1k
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain
 rusage time
 .endc

@@ -8,6 +8,8 @@ noise v(out) vsig dec 40 0.5 250 1
 setplot noise2
 let output_noise_uvrms=onoise_total*1e6
 print output_noise_uvrms
-print all
+
+* every device's part, for the shares of the post script
+print all > noise_parts.txt
 rusage time
 .endc

@@ -63,7 +63,7 @@ Operation
      - 0
      - 0
      - until EN is seen high
-     - every branch open; C1 and C2 on VCM, and VCM and OUT clamped to VSS
+     - every branch open; the gated rail, VCM and OUT pulled to VSS, C1 and C2 on VCM
    * - CHARGE
      - 1
      - 0
@@ -96,7 +96,135 @@ Operation
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The figures come from one run of ``.ci/run`` on a clean clone of commit 38233b1 and are all
+from the schematic, since no cell is drawn yet. Typical is tt at 1.2 V and 27 C. Minimum and
+maximum are taken over tt, slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C) and
+slow_hot (ss, 1.08 V, 70 C), and over the mismatch samples where the table says so. The bench
+drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit and condition
+   * - -3 dB cutoff
+     - 91.6
+     - 98.0
+     - 113.8
+     - Hz
+     - 80 to 120, ac bench
+   * - -3 dB cutoff, 20 mismatch samples at slow_cold and at fast_hot
+     - 90.3
+     -
+     - 94.7
+     - Hz
+     - 80 to 120
+   * - Gain at 20 Hz after wake-up
+     - -0.029
+     - 0.013
+     - 0.035
+     - dB
+     - -0.5 to 0.5, function bench with the sequencer
+   * - 20 Hz gain over 1 kHz gain after wake-up
+     - 50.1
+     - 61.2
+     -
+     - dB
+     - at least 34, function bench
+   * - Output noise, 0.5 to 250 Hz
+     - 17.8
+     - 18.7
+     - 20.2
+     - uVrms
+     - at most 40, noise bench
+   * - THD at 70 mVrms, 20 Hz
+     - 0.15
+     - 0.33
+     - 0.44
+     - %
+     - at most 1, thd bench, steady state
+   * - Active VDDA power
+     -
+     - 256.8
+     -
+     - nW
+     - at most 350, tt only
+   * - Power-down VDDA current
+     -
+     -
+     - 2.39
+     - nA
+     - at most 10, fast_hot with VDDD at 1.08 and 1.32 V
+   * - Wake-up, EN to OUT within 1 mV
+     - 1.62
+     - 2.98
+     - 7.60
+     - ms
+     - at most 10, wakeup bench with the sequencer
+   * - Wake-up, 8 mismatch samples at slow_cold
+     - 1.56
+     -
+     - 1.63
+     - ms
+     - at most 10
+   * - EN to READY
+     -
+     - 8.38
+     -
+     - ms
+     - 272 clock cycles after EN is seen high, every corner
+   * - Buffer phase margin, normal, charging and after release
+     - 61.3
+     -
+     -
+     - deg
+     - at least 45, stability bench, VCM bare and with 5 pF
+   * - Supply rejection at 50 Hz
+     - 9.68
+     - 9.83
+     - 9.93
+     - dB
+     - stretch goal of 40, not met
+   * - Output offset, V(OUT) minus V(VCM), one sigma
+     -
+     - 0.39
+     -
+     - mV
+     - 20 samples at tt, untrimmed, about a mean of 267 mV
+   * - VCM
+     -
+     - 0.400
+     -
+     - V
+     - VDDA/3, power bench
+
+The mean output offset is the output follower's Vsg. The ADC should therefore take VCM plus
+that shift as its reference, or be calibrated. The supply rejection is low because VCM is
+VDDA/3 and the input is referred to VCM, so a third of any VDDA ripple reaches the output.
+
+.. figure:: plots/frequency_response.png
+
+   Frequency response at tt, schematic (ac bench, drawn by ``make plots``)
+
+Above the notch near 1 kHz the stop band flattens at about -46 dB up to 10 kHz at tt (ac bench,
+schematic). The gate capacitance of the pair devices feeds the input forward to the output
+there, and near 1 kHz that path cancels the biquad's own response, which gives the notch. A
+channel that needs more attenuation above 2 kHz must add a pole ahead of the ADC.
+
+.. figure:: plots/wakeup.png
+
+   Wake-up from power-down at tt, schematic (wakeup bench, drawn by ``make plots``)
+
+The noise bench's post script splits the output noise power by block and device kind. At tt
+(``signoff sim`` of the noise bench, schematic) the shares are 41 % for the core's PMOS pairs,
+16 % for its NMOS mirror stacks, 27 % for the mid-rail buffer (15 % from its resistor divider),
+7 % for the bias tree, 5 % for the output follower and 4 % for the bench's IBIAS mirror.
+Flicker noise makes up 20 % of the total.
 
 Notes for the ADC
 -----------------

@@ -50,8 +50,9 @@ what covers each item now and what comes later. "Bench" means a deck in ``benche
      - Pair devices of 640 um2, NMOS stacks of 392 um2, sinks copied from each follower's
        own free drain, and C1 = 300 pF, C2 = 150 pF. A slow_hot corner covers the worst
        flicker.
-     - The output_noise row at every corner; the noise bench prints every device's share in
-       its log.
+     - The output_noise row at every corner. The noise bench's post script prints the share
+       of each block and device kind and the flicker share (at tt: core PMOS 41 %, core NMOS
+       16 %, mid-rail buffer 27 %, flicker 20 %, schematic).
    * - R5
      - A control held high in power-down, and unstacked drivers, leak tens of nanoamps at
        fast_hot.

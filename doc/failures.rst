@@ -41,8 +41,9 @@ Stop band of the first core topology
   at high frequency, and the stop band rests on an exact cancellation that a few picofarads of
   gate capacitance on the node destroy (a hand model gives -13 dB at 1 kHz with 5 pF there).
   Fix: of the topologies with the same transfer function, the core now uses one in which two
-  followers copy the output onto the far plate of C2 and parasitic capacitance only deepens
-  the stop band. The ac bench gives -63 dB at 1 kHz at tt, and the output noise fell from
+  followers copy the output onto the far plate of C2. The ac bench gives -63 dB at 1 kHz at
+  tt, at a notch where the feedthrough of the pair devices' gate capacitance cancels the
+  biquad's response, and between -46 and -49 dB from 2 to 10 kHz. The output noise fell from
   34.1 to 18.7 uVrms.
 
 Core boost on release
@@ -152,3 +153,10 @@ Tail current read after a transient
 Single-point AC measure
   The psrr deck measured ``find ... at=50`` on a one-point sweep, which ngspice cannot
   interpolate. Fix: the figure is printed from the one point.
+
+Device totals of the noise analysis
+  The per-device totals that ngspice prints for OSDI devices do not add up to the output noise.
+  At tt the bias mirror's diode was printed at 12.4 uVrms, while its noise sources add to 4.7
+  uVrms, which is also what integrating its spectrum gives. Fix: the noise shares are computed
+  from the sources of each device, and the post script fails unless they add up to the total
+  within 1 %.

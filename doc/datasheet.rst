@@ -96,7 +96,7 @@ Operation
 Characteristics
 ---------------
 
-The figures come from one run of ``.ci/run`` on a clean clone of commit 38233b1 and are all
+The figures come from one run of ``.ci/run`` on a clean clone of commit 64df5a0 and are all
 from the schematic, since no cell is drawn yet. Typical is tt at 1.2 V and 27 C. Minimum and
 maximum are taken over tt, slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C) and
 slow_hot (ss, 1.08 V, 70 C), and over the mismatch samples where the table says so. The bench
@@ -221,7 +221,7 @@ channel that needs more attenuation above 2 kHz must add a pole ahead of the ADC
    Wake-up from power-down at tt, schematic (wakeup bench, drawn by ``make plots``)
 
 The noise bench's post script splits the output noise power by block and device kind. At tt
-(``signoff sim`` of the noise bench, schematic) the shares are 41 % for the core's PMOS pairs,
+(the same run, schematic) the shares are 41 % for the core's PMOS pairs,
 16 % for its NMOS mirror stacks, 27 % for the mid-rail buffer (15 % from its resistor divider),
 7 % for the bias tree, 5 % for the output follower and 4 % for the bench's IBIAS mirror.
 Flicker noise makes up 20 % of the total.

@@ -31,7 +31,7 @@ and the tail's noise cancels.
 ## Results
 
 Every figure below was read from `build/signoff/fusedlowpass/spec/values.csv` of one run of
-`.ci/run` (`make check`) on a clean clone of commit 38233b1, with an empty HOME. All of them
+`.ci/run` (`make check`) on a clean clone of commit 64df5a0, with an empty HOME. All of them
 are from the schematic: no cell is drawn or extracted yet. The corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C) and slow_hot (ss, 1.08 V, 70 C).
 

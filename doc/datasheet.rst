@@ -30,7 +30,7 @@ Pins
      - filter input, DC at VCM, from a source of up to 100 kOhm
    * - OUT
      - output
-     - filter output for a 1 pF sampling capacitor, one PMOS Vsg (about 0.27 V) above the
+     - filter output for a 1 pF sampling capacitor, one PMOS Vsg (267 mV mean at tt in the run below) above the
        core output
    * - VCM
      - output
@@ -211,8 +211,8 @@ VDDA/3 and the input is referred to VCM, so a third of any VDDA ripple reaches t
 
    Frequency response at tt, schematic (ac bench, drawn by ``make plots``)
 
-Above the notch near 1 kHz the stop band flattens at about -46 dB up to 10 kHz at tt (ac bench,
-schematic). The gate capacitance of the pair devices feeds the input forward to the output
+Above the notch near 1 kHz the stop band flattens at -46 to -49 dB up to 10 kHz at tt (ac bench
+of ``make plots``, schematic, same circuits as the run above). The gate capacitance of the pair devices feeds the input forward to the output
 there, and near 1 kHz that path cancels the biquad's own response, which gives the notch. A
 channel that needs more attenuation above 2 kHz must add a pole ahead of the ADC.
 
@@ -230,5 +230,5 @@ Notes for the ADC
 -----------------
 
 The output noise in the table is band-limited to 250 Hz. The ADC's 1 pF sampling capacitor also
-holds the output follower's wideband noise, about n kT/C, near 70 uVrms, which no row of the
+holds the output follower's wideband noise, about n kT/C, near 70 uVrms by hand estimate and not simulated, which no row of the
 table includes. It is set by the sampling capacitor and must be budgeted by the ADC's designer.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work, by reviewers who had only the specification and the
 plan, and every fault below was fixed in the architecture. The table keeps the result with
 what covers each item now and what comes later. "Bench" means a deck in ``benches/`` judged by
-``signoff run signoff/fusedlowpass.toml``.
+``signoff run signoff/fusedlowpass.toml``. The figures of a failing case are the review's hand
+calculations. The measured figures are from the schematic, in the CI run on commit 64df5a0
+unless the failure log is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,16 +34,16 @@ what covers each item now and what comes later. "Bench" means a deck in ``benche
        capacitor currents.
      - serious
      - In the core no follower carries both currents: XOUT carries C1's, XIN and XC2 carry
-       C2's and XREP drives no capacitor. The measured slope factor is 1.47 rather than 1.15,
+       C2's and XREP drives no capacitor. The slope factor that the bias bench measures at fast_hot is 1.47 rather than 1.15,
        which widens the range. The thd bench on the schematic gives 0.33 % at tt and 0.44 % at
-       slow_cold against the 1 % limit, and XOUT peaks at 0.37 of its tanh ceiling, so the
+       slow_cold against the 1 % limit, and XOUT peaks at 0.37 of its tanh ceiling at tt (0.39 at slow_cold), so the
        linear range is not widened.
      - The thd row at every corner; the thd bench prints each follower's peak current over
        its tanh ceiling. A transistor amplitude sweep at slow_cold is later work.
    * - R3
      - n from the kit's short-channel slope puts the cutoff high, 126 Hz at fast with cap bcs.
      - serious
-     - The cutoff is centred on 98 Hz with n measured on the real pair device (the ``bias``
+     - The cutoff is centred on 98 Hz (97.95 Hz at tt) with n measured on the real pair device (the ``bias``
        bench prints it as ``slope_factor``).
      - The cutoff row at every corner and the cutoff_mismatch row at slow_cold and fast_hot.
    * - R4

@@ -117,7 +117,7 @@ Floating gated rail in power-down
   converged only through ngspice's transient fallback, and in one of the eight mismatch samples
   of the wakeup bench it did not converge at all. Fix: a stacked minimum NMOS on SLEEP pulls
   VDDG to VSS in power-down. The operating point now converges in gmin stepping in every
-  sample, and the power-down current at ff 70 C went from 2.37 to 2.39 nA.
+  sample, and the power-down current at ff 70 C went from 2.37 to 2.39 nA (powerdown bench).
 
 Sequencer and its co-simulation
 -------------------------------
@@ -156,7 +156,7 @@ Single-point AC measure
 
 Device totals of the noise analysis
   The per-device totals that ngspice prints for OSDI devices do not add up to the output noise.
-  At tt the bias mirror's diode was printed at 12.4 uVrms, while its noise sources add to 4.7
+  In the noise bench at tt the bias mirror's diode was printed at 12.4 uVrms, while its noise sources add to 4.7
   uVrms, which is also what integrating its spectrum gives. Fix: the noise shares are computed
   from the sources of each device, and the post script fails unless they add up to the total
   within 1 %.

@@ -12,30 +12,26 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+from fusedlowpass_measure.record import MeasureError, Record  # noqa: E402
 
 RUN = pathlib.Path("build/plots/spec")
 OUT = pathlib.Path("doc/plots")
 METADATA = {"Software": "tools/plot_datasheet.py (generated, schematic at tt)"}
 
 
-def read_table(path, columns):
-    """The named columns of an ngspice wrdata file with vector names in its first line."""
-    if not path.is_file():
-        sys.exit(f"Error: {path} is missing; run the bench first")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    for name in columns:
-        if name not in names:
-            sys.exit(f"Error: {path} has no column {name}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        sys.exit(f"Error: {path} does not hold a table of {len(names)} columns")
-    return [data[:, names.index(name)] for name in columns]
+def read(path, scale, columns):
+    """The scale and the named columns of a record that a bench wrote."""
+    try:
+        record = Record.read(path, scale)
+        return [record.data[:, 0], *(record.column(name) for name in columns)]
+    except MeasureError as error:
+        sys.exit(f"Error: {error}")
 
 
 def frequency_response():
-    frequency, gain = read_table(RUN / "ac" / "tt" / "ac.dat", ["frequency", "gain"])
+    frequency, gain = read(RUN / "ac" / "tt" / "ac.dat", "frequency", ["gain"])
     fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     ax.semilogx(frequency, gain, color="tab:blue")
     ax.axhline(gain[0] - 3, color="grey", lw=0.6, ls="--")
@@ -49,8 +45,7 @@ def frequency_response():
 
 
 def wakeup():
-    time, out, en, ready = read_table(RUN / "wakeup" / "tt" / "wakeup.dat",
-                                      ["time", "out", "en", "ready"])
+    time, out, en, ready = read(RUN / "wakeup" / "tt" / "wakeup.dat", "time", ["out", "en", "ready"])
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=100,
                                       gridspec_kw={"height_ratios": [3, 1]})
     top.plot(time * 1e3, out, color="tab:blue")

@@ -25,7 +25,8 @@ class Record:
         self.source = source
 
     @classmethod
-    def read(cls, path):
+    def read(cls, path, scale="time"):
+        """The record in path, whose first column is the scale (time, or frequency for an ac record)."""
         path = Path(path)
         try:
             text = path.read_text()
@@ -38,8 +39,8 @@ class Record:
         if not lines:
             raise MeasureError(f"{path}: the file is empty")
         names = lines[0][1]
-        if names[0].lower() != "time" or len(names) < 2:
-            raise MeasureError(f"{path}: the first line must name time and at least one vector, not {' '.join(names)[:80]!r}")
+        if names[0].lower() != scale or len(names) < 2:
+            raise MeasureError(f"{path}: the first line must name {scale} and at least one vector, not {' '.join(names)[:80]!r}")
         if len({name.lower() for name in names}) != len(names):
             raise MeasureError(f"{path}: a column name is repeated")
 
@@ -62,11 +63,11 @@ class Record:
         steps = numpy.diff(data[:, 0])
         if numpy.any(steps < 0):
             row = int(numpy.argmax(steps < 0)) + 2
-            raise MeasureError(f"{path}: time runs backwards at data row {row}")
+            raise MeasureError(f"{path}: {scale} runs backwards at data row {row}")
         keep = numpy.append(steps > 0, True)
         data = data[keep]
         if len(data) < 2:
-            raise MeasureError(f"{path}: the record spans no time")
+            raise MeasureError(f"{path}: the record spans no {scale}")
         return cls(names, data, path)
 
     @property

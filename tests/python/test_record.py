@@ -43,6 +43,18 @@ class ReadTest(unittest.TestCase):
         record = Record.read(self.path)
         self.assertEqual(list(record.column()), [0.0, 2.0, 3.0])
 
+    def test_frequency_scale(self):
+        time = numpy.linspace(0, 1e-3, 11)
+        write_record(self.path, time, {"gain": -time})
+        with self.assertRaisesRegex(MeasureError, "must name frequency"):
+            Record.read(self.path, "frequency")
+        text = self.path.read_text().replace("time    ", "frequency", 1)
+        self.path.write_text(text)
+        record = Record.read(self.path, "frequency")
+        numpy.testing.assert_allclose(record.data[:, 0], time, rtol=1e-7)
+        with self.assertRaises(MeasureError):
+            Record.read(self.path)
+
     def test_broken_cases_fail(self):
         for name in BROKEN:
             with self.subTest(case=name), self.assertRaises(MeasureError):

@@ -5,7 +5,7 @@ hard macro on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is a 1
 second-order Butterworth lowpass made of four PMOS source-coupled-pair followers in a
 subthreshold gm-C biquad, after "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold Lowpass Filter
 for EEG/ECG Recording" (sections II and III). It runs from 1.08 to 1.32 V over 0 to 70 C, takes
-about 260 nW at 1.2 V, and a SystemVerilog sequencer brings it from power-down to a settled
+257 nW at 1.2 V (schematic, see Results), and a SystemVerilog sequencer brings it from power-down to a settled
 output within a few milliseconds.
 
 ## Block diagram

@@ -1,16 +1,23 @@
 # fusedlowpass: build, tests, sign-off
 
 CONFIG := signoff/fusedlowpass.toml
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build test signoff check typical tolerance plots clean
+.PHONY: all setup build test signoff check typical tolerance plots crossings sampler clean
 
 all: build
 
-# Python packages that the measurement scripts import
-setup:
+# Python packages that the measurement scripts import, in a virtual environment
+# A stock system Python refuses pip installs outside one.
+setup: $(VENV)/.installed
+
+$(VENV)/.installed:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
+	touch $@
 
 build: setup build/rtl/wake_sequencer_cosim.vvp
 
@@ -46,6 +53,20 @@ plots: build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) ac wakeup --corner tt --samples 0 --out build/plots
 	$(PYTHON) tools/plot_datasheet.py
+
+# each block's shortest bench once at the crossings of supply, temperature, process and
+# passives, outside CI; doc/corners.rst keeps the table
+CROSSING_CORNERS := ss_high_cold ff_low_cold ff_wcs_low_cold ss_bcs_high_cold ss_bcs_high_hot
+CROSSING_BENCHES := ac bias stability offset powerdown thd wakeup
+crossings: build
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim records/records.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
+
+# error at the sampling instant against the acquisition time, into a sampler that resets
+# its 1 pF to VSS before each sample; the datasheet keeps the figures
+sampler: build
+	signoff sim records/records.toml sampler --corner tt --samples 0 --out build/sampler
 
 clean:
 	rm -rf build

@@ -10,6 +10,9 @@ meas ac passband_db find gain at=1
 let edge=passband_db-3
 meas ac cutoff_hz when gain=edge
 meas ac gain_1khz_db find gain at=1k
+
+* floor of the stop band: gate-capacitance feedthrough flattens it above 2 kHz
+meas ac stopband_peak_db max gain from=1k to=10k
 set wr_singlescale
 set wr_vecnames
 wrdata ac.dat gain

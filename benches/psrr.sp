@@ -1,4 +1,4 @@
-* psrr: VDDA to OUT at 50 Hz, input at VCM
+* psrr: VDDA to OUT, and to OUT against VCM, at 50 Hz, input at VCM
 .include common/macro_on.inc
 VSIG NS NREF dc 0
 
@@ -7,6 +7,9 @@ op
 alter @vdda[acmag]=1
 ac lin 1 50 50
 let psrr_50hz_db=-db(v(out))
-print psrr_50hz_db
+
+* the front end is referred to VCM too, so this is what the ADC sees across OUT and VCM
+let psrr_vcm_50hz_db=-db(v(out)-v(vcm))
+print psrr_50hz_db psrr_vcm_50hz_db
 rusage time
 .endc

@@ -1,28 +1,48 @@
-* bias: tree and one transconductor at DC
+* bias: tree and one transconductor at DC, from port currents and node voltages
 .include ../cells/bias_tree.spice
 
 VDD VDDG 0 {vdd}
 .include common/ibias.inc
-XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
+XTREE VDDG 0 IBIASP VTAIL VPFIX bias_tree
+VIB IBIASP IBIAS 0
+
+* transconductor with its own supply lead and every signal pin held
+* O sits at the level of P, so the four devices of the quad share the tail evenly.
 VTL VDDG VDDT 0
 XDUT VDDT 0 VTAIL P O X scp_transconductor
 VP P 0 0.4
+VO O 0 0.4
 VX X 0 0.4
+
 BTEMP TK 0 V={temper+273.15}
 RTEMP TK 0 1meg
 
 .control
-op
-let ut=8.617333e-5*v(tk)
-let itail=i(vtl)
-let ibias_ratio=@n.xmbcc.nsg13_lv_nmos[ids]/(10e-9*v(tk)/300.15)
-let slope_factor=@n.xdut.xma.nsg13_lv_pmos[ids]/(@n.xdut.xma.nsg13_lv_pmos[gm]*ut)
-let sink_ratio_o=@n.xdut.xmoa1.nsg13_lv_nmos[ids]/@n.xdut.xma.nsg13_lv_pmos[ids]
-let sink_ratio_x=@n.xdut.xmxb1.nsg13_lv_nmos[ids]/@n.xdut.xmd.nsg13_lv_pmos[ids]
-let tail_na=itail*1e9
-let offset_mv=(v(o)-v(p))*1000
-let vtail_v=v(vtail)
-let vpfix_v=v(vpfix)
-print ibias_ratio slope_factor sink_ratio_o sink_ratio_x tail_na offset_mv vtail_v vpfix_v
+* step of O for the slope factor
+dc vo 0.3995 0.4005 0.0005
+let ut=8.617333e-5*v(tk)[1]
+let ideal=10e-9*v(tk)[1]/300.15
+let ibias_ratio=i(vib)[1]/ideal
+let tail_ratio=i(vtl)[1]/ideal
+
+* quad devices
+* The gates on P and O leak out of the quad at ff and 70 C. Those on O are taken to
+* equal those on P, which sit at the same level.
+let gate=i(vp)[1]
+let quad=(i(vtl)[1]-2*gate)/4
+let sink_ratio_o=1-(i(vo)[1]-gate)/quad
+let sink_ratio_x=1-i(vx)[1]/quad
+
+* A step of O moves two of the four devices against the other two, so the output
+* current changes by the gm of one device times the mean of 1 and the O sink ratio.
+let gm_cell=-(i(vo)[2]-i(vo)[0])/(v(o)[2]-v(o)[0])
+let slope_factor=quad*(1+sink_ratio_o)/(2*gm_cell*ut)
+
+let tail_na=i(vtl)[1]*1e9
+let gate_pa=gate*1e12
+let vtail_v=v(vtail)[1]
+let vpfix_v=v(vpfix)[1]
+let ibias_v=v(ibias)[1]
+print ibias_ratio tail_ratio slope_factor sink_ratio_o sink_ratio_x tail_na gate_pa vtail_v vpfix_v ibias_v
 rusage time
 .endc

@@ -5,7 +5,9 @@ VSIG NS NREF dc 0 sin(0 99m 20)
 .control
 op
 * tanh ceiling of a follower: half its tail
-let ceiling=@n.xdut.xcore.xout.xmt.nsg13_lv_pmos[ids]/2
+* A tail is four units of the mirror's diode, which carries the current of the tree's
+* cascode diode, so the ceiling is that current. No device inside the core is probed.
+let ceiling=@n.xdut.xtree.xmp0c.nsg13_lv_pmos[ids]
 save v(out) v(in) v(xdut.va) v(xdut.vb) v(xdut.vo)
 tran 20u 300m 0 50u
 set wr_singlescale

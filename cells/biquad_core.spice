@@ -9,27 +9,27 @@ XREP VDDG VSS VTAIL VO VC VSS scp_transconductor
 XC2 VDDG VSS VTAIL VC VB VSS scp_transconductor
 XOUT VDDG VSS VTAIL VA VO VSS scp_transconductor
 
-* C1 = 300 pF from VO to ground, twelve 25 pF plates
-XCA1 VO VSS cap_cmim w=129.1u l=129.1u $ 25 pF at 1.5 fF/um2; C1 and C2 set the noise floor, about 2 n kT/C a node
-XCA2 VO VSS cap_cmim w=129.1u l=129.1u
-XCA3 VO VSS cap_cmim w=129.1u l=129.1u
-XCA4 VO VSS cap_cmim w=129.1u l=129.1u
-XCA5 VO VSS cap_cmim w=129.1u l=129.1u
-XCA6 VO VSS cap_cmim w=129.1u l=129.1u
-XCA7 VO VSS cap_cmim w=129.1u l=129.1u
-XCA8 VO VSS cap_cmim w=129.1u l=129.1u
-XCA9 VO VSS cap_cmim w=129.1u l=129.1u
-XCA10 VO VSS cap_cmim w=129.1u l=129.1u
-XCA11 VO VSS cap_cmim w=129.1u l=129.1u
-XCA12 VO VSS cap_cmim w=129.1u l=129.1u
+* C1 = 295 pF from VO to ground, twelve 24.6 pF plates
+XCA1 VO VSS cap_cmim w=128.1u l=128.1u $ 24.6 pF at 1.5 fF/um2, sized to centre the cutoff's corner and mismatch spread in 80 to 120 Hz
+XCA2 VO VSS cap_cmim w=128.1u l=128.1u
+XCA3 VO VSS cap_cmim w=128.1u l=128.1u
+XCA4 VO VSS cap_cmim w=128.1u l=128.1u
+XCA5 VO VSS cap_cmim w=128.1u l=128.1u
+XCA6 VO VSS cap_cmim w=128.1u l=128.1u
+XCA7 VO VSS cap_cmim w=128.1u l=128.1u
+XCA8 VO VSS cap_cmim w=128.1u l=128.1u
+XCA9 VO VSS cap_cmim w=128.1u l=128.1u
+XCA10 VO VSS cap_cmim w=128.1u l=128.1u
+XCA11 VO VSS cap_cmim w=128.1u l=128.1u
+XCA12 VO VSS cap_cmim w=128.1u l=128.1u
 
-* C2 = 150 pF from VA to VB, bottom plates on VB
-XCB1 VA VB cap_cmim w=129.1u l=129.1u
-XCB2 VA VB cap_cmim w=129.1u l=129.1u
-XCB3 VA VB cap_cmim w=129.1u l=129.1u
-XCB4 VA VB cap_cmim w=129.1u l=129.1u
-XCB5 VA VB cap_cmim w=129.1u l=129.1u
-XCB6 VA VB cap_cmim w=129.1u l=129.1u
+* C2 = 148 pF from VA to VB, bottom plates on VB
+XCB1 VA VB cap_cmim w=128.1u l=128.1u
+XCB2 VA VB cap_cmim w=128.1u l=128.1u
+XCB3 VA VB cap_cmim w=128.1u l=128.1u
+XCB4 VA VB cap_cmim w=128.1u l=128.1u
+XCB5 VA VB cap_cmim w=128.1u l=128.1u
+XCB6 VA VB cap_cmim w=128.1u l=128.1u
 
 * estimated wire loads
 XCW1 VC VSS cparasitic c=10f

@@ -1,8 +1,13 @@
 * PMOS source-coupled follower with mirror loads and a complementary output
 .subckt scp_transconductor VDDG VSS VTAIL P O X
 
-* tail, single long device for headroom at 1.08 V
-XMT T VTAIL VDDG VDDG sg13_lv_pmos w=18.9u l=63u ng=3 as=6.43p ad=6.43p ps=38.48u pd=38.48u $ W/L 0.3: 19 nA normal, 310 nA boosted, Vsd,sat under 0.2 V at ss 0 C
+* tail, four units of the bias mirror's diode in parallel: 2 x its current
+* Gate area on the tail line is kept small, since its gate current at ff and 70 C
+* comes out of the diode. The tail noise cancels at O and X.
+XMT1 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit W 2u, L 20u, one finger
+XMT2 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT3 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT4 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * source-coupled quad in two pairs, wells on the common source
 XMA NA P T T sg13_lv_pmos w=8u l=80u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 640 um2 each for flicker, W/L 1/10 keeps the diode side saturated at ff 70 C

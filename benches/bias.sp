@@ -19,11 +19,14 @@ RTEMP TK 0 1meg
 
 .control
 * step of O for the slope factor
+save all @n.xmbrc.nsg13_lv_nmos[ige] @n.xmbr.nsg13_lv_nmos[ige] @n.xmbcc.nsg13_lv_nmos[ige] @n.xmbc.nsg13_lv_nmos[ige]
 dc vo 0.3995 0.4005 0.0005
 let ut=8.617333e-5*v(tk)[1]
 let ideal=10e-9*v(tk)[1]/300.15
 let ibias_ratio=i(vib)[1]/ideal
 let tail_ratio=i(vtl)[1]/ideal
+let mirror_gates=@n.xmbrc.nsg13_lv_nmos[ige][1]+@n.xmbr.nsg13_lv_nmos[ige][1]+@n.xmbcc.nsg13_lv_nmos[ige][1]+@n.xmbc.nsg13_lv_nmos[ige][1]
+let ibias_gate_percent=100*mirror_gates/ideal
 
 * quad devices
 * The gates on P and O leak out of the quad at ff and 70 C. Those on O are taken to
@@ -43,6 +46,6 @@ let gate_pa=gate*1e12
 let vtail_v=v(vtail)[1]
 let vpfix_v=v(vpfix)[1]
 let ibias_v=v(ibias)[1]
-print ibias_ratio tail_ratio slope_factor sink_ratio_o sink_ratio_x tail_na gate_pa vtail_v vpfix_v ibias_v
+print ibias_ratio ibias_gate_percent tail_ratio slope_factor sink_ratio_o sink_ratio_x tail_na gate_pa vtail_v vpfix_v ibias_v
 rusage time
 .endc

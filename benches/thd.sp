@@ -14,8 +14,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(out) v(in)
 * C1 and C2 of biquad_core; XOUT carries the current of C1, XIN, XREP and XC2 that of C2
-let c1=300p
-let c2=150p
+let c1=295.4p
+let c2=147.7p
 let i_c1=abs(c1*deriv(v(xdut.vo)))
 let i_c2=abs(c2*deriv(v(xdut.va)-v(xdut.vb)))
 meas tran peak_c1 max i_c1 from=100m to=300m

@@ -160,3 +160,33 @@ Device totals of the noise analysis
   uVrms, which is also what integrating its spectrum gives. Fix: the noise shares are computed
   from the sources of each device, and the post script fails unless they add up to the total
   within 1 %.
+
+Bias chain
+----------
+
+Cutoff below its limit at fast_hot_wcs
+  The ac bench gave 74.1 Hz at fast_hot_wcs (ff, 1.08 V, 70 C, passives at wcs), and the
+  crossings of the design review (R11) spread the cutoff 1.55 to 1. The tree's tail diode
+  (8.64 um by 63 um) and the tails (18.9 um by 63 um, three fingers) were different devices,
+  fed from IBIAS through an NMOS leg, and at ff and 70 C the gate current of the NMOS stacks
+  and of the tails' 4800 um2 pulled the reference nodes. Fix: the bias mirror's diode of two
+  2 um by 20 um units sits on VTAIL itself, each tail is four of the same units, and the NMOS
+  leg only feeds the VPFIX diode. With plates of 128.1 um the cutoff spans 86.8 to 112.7 Hz
+  over the corners and crossings, and 85.4 to 112.7 Hz with mismatch (see "Cutoff over corners").
+
+Gate current of the bench's IBIAS mirror
+  The bench's mirror of W/L 1/200 stacks (784 um2 on its reference node) gave IBIAS at 0.945
+  of its ideal value at fast_hot (bias bench). Fix: single devices of W/L 1/50, 200 um2 for
+  the diode and the copy and 98 um2 for the cascodes, at Vgs near 0.13 V. Their gate current
+  is 0.87 % of IBIAS at fast_hot.
+
+Operating point with small cascodes in the bench mirror
+  With 50 um2 cascodes (1 um by 50 um) in the bench's mirror, the ac bench at tt stopped with
+  "Transient op failed, timestep too small" after gmin and source stepping had failed. Fix:
+  cascodes of 1.4 um by 70 um, which converge at every corner.
+
+Slope factor step
+  The bias bench first took its step of O from a dc sweep from 0.3995 to 0.4005 V. At
+  slow_cold and 1.08 V the sweep's first point converged to a solution with 9 nA in the P
+  and O sources, and slope_factor read 0.021. Fix: three separate operating points, which
+  give 1.461 there.

@@ -1,28 +1,62 @@
-* bias: tree and one transconductor at DC
+* bias: tree and one transconductor at DC, from port currents and node voltages
 .include ../cells/bias_tree.spice
 
 VDD VDDG 0 {vdd}
 .include common/ibias.inc
-XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
+XTREE VDDG 0 IBIASP VTAIL VPFIX bias_tree
+VIB IBIASP IBIAS 0
+
+* transconductor with its own supply lead and every signal pin held
+* O sits at the level of P, so the four devices of the quad share the tail evenly.
 VTL VDDG VDDT 0
 XDUT VDDT 0 VTAIL P O X scp_transconductor
 VP P 0 0.4
+VO O 0 0.4
 VX X 0 0.4
+
 BTEMP TK 0 V={temper+273.15}
 RTEMP TK 0 1meg
 
 .control
+save all @n.xmbrc.nsg13_lv_nmos[ige] @n.xmbr.nsg13_lv_nmos[ige] @n.xmbcc.nsg13_lv_nmos[ige] @n.xmbc.nsg13_lv_nmos[ige]
 op
 let ut=8.617333e-5*v(tk)
-let itail=i(vtl)
-let ibias_ratio=@n.xmbcc.nsg13_lv_nmos[ids]/(10e-9*v(tk)/300.15)
-let slope_factor=@n.xdut.xma.nsg13_lv_pmos[ids]/(@n.xdut.xma.nsg13_lv_pmos[gm]*ut)
-let sink_ratio_o=@n.xdut.xmoa1.nsg13_lv_nmos[ids]/@n.xdut.xma.nsg13_lv_pmos[ids]
-let sink_ratio_x=@n.xdut.xmxb1.nsg13_lv_nmos[ids]/@n.xdut.xmd.nsg13_lv_pmos[ids]
-let tail_na=itail*1e9
-let offset_mv=(v(o)-v(p))*1000
+let ideal=10e-9*v(tk)/300.15
+let ibias_ratio=i(vib)/ideal
+let tail_ratio=i(vtl)/ideal
+let mirror_gates=@n.xmbrc.nsg13_lv_nmos[ige]+@n.xmbr.nsg13_lv_nmos[ige]+@n.xmbcc.nsg13_lv_nmos[ige]+@n.xmbc.nsg13_lv_nmos[ige]
+let ibias_gate_percent=100*mirror_gates/ideal
+
+* quad devices
+* The gates on P and O leak out of the quad at ff and 70 C. Those on O are taken to
+* equal those on P, which sit at the same level.
+let gate=i(vp)
+let quad=(i(vtl)-2*gate)/4
+let sink_ratio_o=1-(i(vo)-gate)/quad
+let sink_ratio_x=1-i(vx)/quad
+
+let tail_na=i(vtl)*1e9
+let gate_pa=gate*1e12
 let vtail_v=v(vtail)
 let vpfix_v=v(vpfix)
-print ibias_ratio slope_factor sink_ratio_o sink_ratio_x tail_na offset_mv vtail_v vpfix_v
+let ibias_v=v(ibias)
+
+* steps of O for the slope factor
+* Separate operating points, because the first point of a dc sweep from 0.3995 V
+* converged to a wrong solution at ss, 1.08 V, 0 C.
+alter vo dc=0.4005
+op
+let above=i(vo)
+alter vo dc=0.3995
+op
+let below=i(vo)
+
+* A step of O moves two of the four devices against the other two, so the output
+* current changes by the gm of one device times the mean of 1 and the O sink ratio.
+let gm_cell=(below-op2.above)/1e-3
+let slope_factor=op1.quad*(1+op1.sink_ratio_o)/(2*gm_cell*op1.ut)
+setplot op1
+let slope_factor=op3.slope_factor
+print ibias_ratio ibias_gate_percent tail_ratio slope_factor sink_ratio_o sink_ratio_x tail_na gate_pa vtail_v vpfix_v ibias_v
 rusage time
 .endc

@@ -5,15 +5,17 @@ VSIG NS NREF dc 0 sin(0 99m 20)
 .control
 op
 * tanh ceiling of a follower: half its tail
-let ceiling=@n.xdut.xcore.xout.xmt.nsg13_lv_pmos[ids]/2
+* A tail is four units of the mirror's diode, which carries the current of the tree's
+* cascode diode, so the ceiling is that current. No device inside the core is probed.
+let ceiling=@n.xdut.xtree.xmp0c.nsg13_lv_pmos[ids]
 save v(out) v(in) v(xdut.va) v(xdut.vb) v(xdut.vo)
 tran 20u 300m 0 50u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(out) v(in)
 * C1 and C2 of biquad_core; XOUT carries the current of C1, XIN, XREP and XC2 that of C2
-let c1=300p
-let c2=150p
+let c1=295.4p
+let c2=147.7p
 let i_c1=abs(c1*deriv(v(xdut.vo)))
 let i_c2=abs(c2*deriv(v(xdut.va)-v(xdut.vb)))
 meas tran peak_c1 max i_c1 from=100m to=300m

@@ -1,8 +1,11 @@
 * PMOS source-coupled follower with mirror loads and a complementary output
 .subckt scp_transconductor VDDG VSS VTAIL P O X
 
-* tail, single long device for headroom at 1.08 V
-XMT T VTAIL VDDG VDDG sg13_lv_pmos w=18.9u l=63u ng=3 as=6.43p ad=6.43p ps=38.48u pd=38.48u $ W/L 0.3: 19 nA normal, 310 nA boosted, Vsd,sat under 0.2 V at ss 0 C
+* tail, four units of the bias tree's device in parallel
+XMT1 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the tree's diode, so the tail over IBIAS holds over process
+XMT2 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XMT3 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XMT4 T VTAIL VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
 
 * source-coupled quad in two pairs, wells on the common source
 XMA NA P T T sg13_lv_pmos w=8u l=80u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 640 um2 each for flicker, W/L 1/10 keeps the diode side saturated at ff 70 C
@@ -41,33 +44,4 @@ XMXB4 SX3 NB SX4 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.4
 XMXB5 SX4 NB SX5 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
 XMXB6 SX5 NB SX6 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
 XMXB7 SX6 NB VSS VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
-
-* estimated wire loads
-XCW1 T VSS cparasitic c=6f
-XCW2 NA VSS cparasitic c=4f
-XCW3 NB VSS cparasitic c=4f
-XCW4 SA1 VSS cparasitic c=1f
-XCW5 SA2 VSS cparasitic c=1f
-XCW6 SA3 VSS cparasitic c=1f
-XCW7 SA4 VSS cparasitic c=1f
-XCW8 SA5 VSS cparasitic c=1f
-XCW9 SA6 VSS cparasitic c=1f
-XCW10 SO1 VSS cparasitic c=1f
-XCW11 SO2 VSS cparasitic c=1f
-XCW12 SO3 VSS cparasitic c=1f
-XCW13 SO4 VSS cparasitic c=1f
-XCW14 SO5 VSS cparasitic c=1f
-XCW15 SO6 VSS cparasitic c=1f
-XCW16 SB1 VSS cparasitic c=1f
-XCW17 SB2 VSS cparasitic c=1f
-XCW18 SB3 VSS cparasitic c=1f
-XCW19 SB4 VSS cparasitic c=1f
-XCW20 SB5 VSS cparasitic c=1f
-XCW21 SB6 VSS cparasitic c=1f
-XCW22 SX1 VSS cparasitic c=1f
-XCW23 SX2 VSS cparasitic c=1f
-XCW24 SX3 VSS cparasitic c=1f
-XCW25 SX4 VSS cparasitic c=1f
-XCW26 SX5 VSS cparasitic c=1f
-XCW27 SX6 VSS cparasitic c=1f
 .ends scp_transconductor

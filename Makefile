@@ -47,5 +47,23 @@ plots: build
 	signoff sim $(CONFIG) ac wakeup --corner tt --samples 0 --out build/plots
 	$(PYTHON) tools/plot_datasheet.py
 
+# the drawn cells in build/gds, from the kit's PCells
+.PHONY: layout rules cell-plots
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build: layout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_core.py
+
+# LU.b and wide-metal spacing of both drawn cells
+rules: layout
+	status=0; for cell in scp_transconductor bias_mirror; do \
+	  echo "$$cell:"; $(PYTHON) layout/rule_check.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+# pictures of the drawn cells in doc/plots
+cell-plots: layout
+	klayout -zz -r layout/plot_cells.py
+
 clean:
 	rm -rf build

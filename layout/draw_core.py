@@ -237,7 +237,6 @@ def draw_transconductor(layout):
     rise = quad_height + PMOS_GAP + 1.0 + TAP_GAP + WELL_SPACE + 2 * WELL_MARGIN
     depth = rise + 2 * unit_pitch + UNIT[0] - quad_height + TAP_GAP + 1.0 + WELL_MARGIN
     quad_y = track_nb + CHANNEL + depth
-    quad_pitch = QUAD[0] + PMOS_GAP
     quad = [Row("pmos", QUAD, 0.0, quad_y + k * quad_pitch, "T", drain, gate)
             for k, (drain, gate) in enumerate([("NB", "O"), ("NA", "P"), ("O", "O"), ("X", "P")])]
     centre = (quad[0].y + quad[-1].top) / 2
@@ -270,8 +269,7 @@ def draw_transconductor(layout):
         drawing.box(NWELL, unit_x - WELL_MARGIN, low - WELL_MARGIN, unit_x1 + WELL_MARGIN, high + WELL_MARGIN)
 
     drawing.spines()
-    top = tail_ties[0] + 0.5
-    drawing.label("VDDG", right[5], top)
+    drawing.label("VDDG", right[5], tail_ties[0] + 0.5)
     drawing.label("VTAIL", left[2], upper[0] + UNIT[0] + 0.34)
     drawing.label("P", left[1], quad[1].top + 0.34)
     drawing.label("O", right[2], quad[2].top + 0.34)

@@ -160,3 +160,14 @@ Device totals of the noise analysis
   uVrms, which is also what integrating its spectrum gives. Fix: the noise shares are computed
   from the sources of each device, and the post script fails unless they add up to the total
   within 1 %.
+
+Layout
+------
+
+Wide-metal spacing hidden by the wide line itself
+  The first version of ``layout/rule_check.py`` found no violation in four of its own test
+  cases (M1.e, Mn.e on Metal2 and Metal4, and the case with two violations), where a 0.5 um
+  Metal1 line faced a 2 um neighbour 0.19 um away. Both lines are wide, and KLayout's
+  separation check shielded the gap with the wide line's own metal, which is the same shape in
+  both of its inputs. Fix: the check runs without shielding, and because each gap is then
+  found from both sides, the pairs are merged into one area per gap before they are counted.

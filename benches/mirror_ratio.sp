@@ -4,7 +4,7 @@ VDD VDDG 0 {vdd}
 
 VIN IN REF 0
 BREF REF 0 I={10n*(temper+273.15)/300.15}
-XDUT VDDG IN OUT bias_mirror
+XDUT VDDG 0 IN OUT bias_mirror
 
 * The tree's cascode is the diode's twin, so it holds OUT at the diode's own voltage.
 EOUT HOLD 0 IN 0 1

@@ -3,7 +3,7 @@
 
 * reference: IBIAS through two stacked PMOS diodes
 * The pin doubles as the cascode gate line.
-XMIR VDDG VPFIX NCOPY bias_mirror
+XMIR VDDG VSS VPFIX NCOPY bias_mirror
 XMP0C IBIAS IBIAS VPFIX VDDG sg13_lv_pmos w=6.3u l=63u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ cascode diode: the pin sits one Vsg below VPFIX
 XMP1C NCAS IBIAS NCOPY VDDG sg13_lv_pmos w=6.3u l=63u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ cascode of the copy, same size, so NCOPY sits at VPFIX
 

@@ -18,7 +18,7 @@ NWELL = (31, 0)
 
 # devices
 UNIT = (2.0, 20.0)
-QUAD = (8.0, 80.0)
+QUAD = (4.0, 80.0)       # one of the two rows of each 8 um quad device
 STACK = (1.4, 40.0)
 ENDS = 0.68             # diffusion beyond the gate, both ends together
 
@@ -193,6 +193,11 @@ def stack_pair(drawing, x, y, diode, sink, names, columns):
     return rows
 
 
+# quad rows from the bottom, drain and gate of each; both rows of a device in parallel
+QUAD_NETS = {"A": ("NA", "P"), "B": ("O", "O"), "C": ("X", "P"), "D": ("NB", "O"), "dummy": ("T", "T")}
+QUAD_ORDER = ["dummy", "A", "B", "C", "D", "D", "C", "B", "A", "dummy"]
+
+
 def draw_transconductor(layout):
     drawing = Drawing(layout, "scp_transconductor")
     quad_x1 = QUAD[1] + ENDS
@@ -230,15 +235,15 @@ def draw_transconductor(layout):
     drawing.via("NB", pair_columns[("NB", "right")], track_nb)
     drawing.via("NB", right[4], track_nb)
 
-    # PMOS part: quad D A B C in its well on T, tail units above and below, mirrored
+    # PMOS part: quad A B C D D C B A between dummies in its well on T, tail units above and below, mirrored
     quad_pitch = QUAD[0] + PMOS_GAP
     unit_pitch = UNIT[0] + PMOS_GAP
-    quad_height = 3 * quad_pitch + QUAD[0]
+    quad_height = (len(QUAD_ORDER) - 1) * quad_pitch + QUAD[0]
     rise = quad_height + PMOS_GAP + 1.0 + TAP_GAP + WELL_SPACE + 2 * WELL_MARGIN
     depth = rise + 2 * unit_pitch + UNIT[0] - quad_height + TAP_GAP + 1.0 + WELL_MARGIN
     quad_y = track_nb + CHANNEL + depth
-    quad = [Row("pmos", QUAD, 0.0, quad_y + k * quad_pitch, "T", drain, gate)
-            for k, (drain, gate) in enumerate([("NB", "O"), ("NA", "P"), ("O", "O"), ("X", "P")])]
+    quad = [Row("pmos", QUAD, 0.0, quad_y + k * quad_pitch, "T", *QUAD_NETS[key])
+            for k, key in enumerate(QUAD_ORDER)]
     centre = (quad[0].y + quad[-1].top) / 2
     tail_y = quad_y + rise
     upper = [tail_y + k * unit_pitch for k in range(3)]
@@ -271,8 +276,8 @@ def draw_transconductor(layout):
     drawing.spines()
     drawing.label("VDDG", right[5], tail_ties[0] + 0.5)
     drawing.label("VTAIL", left[2], upper[0] + UNIT[0] + 0.34)
-    drawing.label("P", left[1], quad[1].top + 0.34)
-    drawing.label("O", right[2], quad[2].top + 0.34)
+    drawing.label("P", left[1], quad[QUAD_ORDER.index("A")].top + 0.34)
+    drawing.label("O", right[2], quad[QUAD_ORDER.index("B")].top + 0.34)
     drawing.label("X", right[3], track_x)
     drawing.label("VSS", stack_x2 - COLUMN - PITCH, 0.5)
     return drawing
@@ -299,13 +304,15 @@ def draw_mirror(layout):
         drawing.tap("ntap1", "VDDG", 0.0, x1, y, left)
     drawing.box(NWELL, -WELL_MARGIN, ties[0] - WELL_MARGIN, x1 + WELL_MARGIN, ties[1] + 1.0 + WELL_MARGIN)
 
-    # substrate tie below the well, joined by the parent's ground
+    # substrate tie below the well, wired to the VSS port
     drawing.place("ptap1", {"w": f"{x1:.3f}u", "l": "1u"}, 0.0, 0.0)
+    drawing.via("VSS", x1 / 2, 0.5)
 
     drawing.spines()
     drawing.label("VDDG", left, ties[1] + 0.5)
     drawing.label("IN", right[0], rows[1].top + 0.34)
     drawing.label("OUT", right[1], rows[2].y + UNIT[0] / 2)
+    drawing.label("VSS", x1 / 2, 0.5)
     return drawing
 
 

@@ -238,11 +238,14 @@ def draw_transconductor(layout):
     # PMOS part: quad A B C D D C B A between dummies in its well on T, tail units above and below, mirrored
     quad_pitch = QUAD[0] + PMOS_GAP
     unit_pitch = UNIT[0] + PMOS_GAP
-    quad_height = (len(QUAD_ORDER) - 1) * quad_pitch + QUAD[0]
+    # A well tie across the middle keeps every quad row within 20 um of one (LU.a).
+    half = len(QUAD_ORDER) // 2
+    tie_room = 0.1 + 1.0 + TAP_GAP
+    quad_height = (len(QUAD_ORDER) - 1) * quad_pitch + QUAD[0] + tie_room
     rise = quad_height + PMOS_GAP + 1.0 + TAP_GAP + WELL_SPACE + 2 * WELL_MARGIN
     depth = rise + 2 * unit_pitch + UNIT[0] - quad_height + TAP_GAP + 1.0 + WELL_MARGIN
     quad_y = track_nb + CHANNEL + depth
-    quad = [Row("pmos", QUAD, 0.0, quad_y + k * quad_pitch, "T", *QUAD_NETS[key])
+    quad = [Row("pmos", QUAD, 0.0, quad_y + k * quad_pitch + (tie_room if k >= half else 0.0), "T", *QUAD_NETS[key])
             for k, key in enumerate(QUAD_ORDER)]
     centre = (quad[0].y + quad[-1].top) / 2
     tail_y = quad_y + rise
@@ -264,7 +267,7 @@ def draw_transconductor(layout):
 
     # well ties and wells
     quad_ties = [quad[0].y - TAP_GAP - 1.0, quad[-1].top + PMOS_GAP + 0.1]
-    for y in quad_ties:
+    for y in quad_ties + [quad[half - 1].top + PMOS_GAP + 0.1]:
         drawing.tap("ntap1", "T", 0.0, quad_x1, y, left[0])
     tail_ties = [upper[-1] + UNIT[0] + PMOS_GAP + 0.1, lower[-1] - TAP_GAP - 1.0]
     for y in tail_ties:

@@ -279,7 +279,7 @@ def draw_transconductor(layout):
     drawing.spines()
     drawing.label("VDDG", right[5], tail_ties[0] + 0.5)
     drawing.label("VTAIL", left[2], upper[0] + UNIT[0] + 0.34)
-    drawing.label("P", left[1], quad[QUAD_ORDER.index("A")].top + 0.34)
+    drawing.label("P", left[1], quad[QUAD_ORDER.index("C")].top + 0.34)
     drawing.label("O", right[2], quad[QUAD_ORDER.index("B")].top + 0.34)
     drawing.label("X", right[3], track_x)
     drawing.label("VSS", stack_x2 - COLUMN - PITCH, 0.5)

@@ -171,3 +171,17 @@ Wide-metal spacing hidden by the wide line itself
   separation check shielded the gap with the wide line's own metal, which is the same shape in
   both of its inputs. Fix: the check runs without shielding, and because each gap is then
   found from both sides, the pairs are merged into one area per gap before they are counted.
+
+Latch-up tie distance in the two-row quad
+  With each quad device drawn as two 4 um rows between dummies, the quad grew to ten rows, 50.8
+  um high, with well ties only above and below it. ``signoff run
+  signoff/scp_transconductor.toml`` on commit 0deff6e failed LU.a at four places along the
+  middle of the array (the first at 40.34, 69.55 um), where the P+ diffusion lay about 25 um
+  from the nearest tie. Fix: a third well tie on T runs across the middle, between the two XMD
+  rows, so that the array stays symmetric about its centre and every row is within about 14 um of a tie.
+
+Pin left behind by the swapped-gate fault
+  The P pin of scp_transconductor was placed on the gate via of an XMA row. With the fault
+  applied, XMA's gates move to O and the pin was left on no Metal2, so the faulted drawing
+  failed DRC (Pin.f_M2 at -2, 59.74 um) besides LVS. Fix: the P pin sits on an XMC row, whose
+  gates the fault leaves on P.

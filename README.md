@@ -63,27 +63,32 @@ follower's Vsg, by which OUT sits above the core's output by design.
 
 scp_transconductor and bias_mirror are drawn by `layout/draw_core.py` (`make layout`), which
 places the kit's PCells and draws the wiring on Metal1 and Metal2 into `build/gds/`. Every
-PMOS of both cells is the 2 um by 20 um unit of the tails, except the quad's 8 um by 80 um
-devices.
+PMOS of both cells is the 2 um by 20 um unit of the tails, except the quad, whose 8 um by 80 um
+devices are each drawn as two parallel rows of 4 um by 80 um. The schematic keeps XMA to XMD
+at 8 um, because LVS merges the two rows of each device.
 
-In scp_transconductor the quad sits in one well on T, in the order XMD, XMA, XMB, XMC, so both
-pairs (XMA with XMB, XMC with XMD) share one centroid. Two tail units with a dummy sit above it
-and two below, mirrored about the same centre, each group in its own well on VDDG at least 1.8 um away
+In scp_transconductor the quad's rows run A B C D D C B A from the bottom (XMA to XMD), so
+all four devices share one centroid, and in particular XMA and XMB, whose mismatch sets the
+offset. A dummy row with gate, source and drain on T closes each end of the array. The quad
+sits in one well on T with a well tie along the top, the bottom and across the middle,
+between the two XMD rows. Two tail units with a dummy sit above the quad and two below,
+mirrored about the same centre, each group in its own well on VDDG at least 1.8 um away
 (NW.b1). Below the PMOS, each seven-high NMOS diode stack is interdigitated with the sink stack
 that copies it (rows A B B A ...) under one poly sheet for the shared gate, with a substrate
 tie along the top and bottom of both stacks. bias_mirror is one column of six units, dummy,
 diode, copy, copy, diode, dummy, in one well with a well tie at each end, and a substrate tie
-below that the parent joins to its ground.
+below it on its own VSS port, which the bias tree wires to its ground.
 
 Each cell has a configuration of its own (`signoff/CELL.toml`) with one row on that block
 alone. The figures below are from `signoff run signoff/scp_transconductor.toml` and
-`signoff run signoff/bias_mirror.toml` on commit 9537cc3, on the extracted layout (capacitance
-only). Both runs end in `SIGNOFF PASS`.
+`signoff run signoff/bias_mirror.toml` on commit d47f829, on the extracted layout (capacitance
+only). Both runs end in `SIGNOFF PASS`, and in the first the swapped-gate fault
+(`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
 
 | Cell | Size | Wiring | DRC, LVS | Own row and limit | tt | slow_cold | fast_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| scp_transconductor | 94.88 x 102.93 um, 9766 um2 | 642.6 fF | no violation, 36 devices and 6 ports match | transconductance (scp_gm bench), 100 to 170 nS | 131.3 nS | 131.5 nS | 128.4 nS |
-| bias_mirror | 24.26 x 25.63 um, 622 um2 | 29.9 fF | no violation, 4 devices and 3 ports match | copy ratio (mirror_ratio bench), 0.97 to 1.03 | 0.9991 | 0.9995 | 0.9981 |
+| scp_transconductor | 94.88 x 120.13 um, 11398 um2 | 706.9 fF | no violation, 36 devices and 6 ports match | transconductance (scp_gm bench), 100 to 170 nS | 132.0 nS | 132.0 nS | 128.9 nS |
+| bias_mirror | 24.26 x 25.63 um, 622 um2 | 29.9 fF | no violation, 4 devices and 4 ports match | copy ratio (mirror_ratio bench), 0.97 to 1.03 | 0.9991 | 0.9995 | 0.9981 |
 
 `make rules` measures LU.b and the wide-metal spacing on both cells with
 `layout/rule_check.py`. On the same commit the farthest N+ diffusion outside a well lies

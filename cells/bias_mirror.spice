@@ -1,5 +1,6 @@
 * Matched PMOS mirror at the top of the bias tree
-.subckt bias_mirror VDDG IN OUT
+.subckt bias_mirror VDDG VSS IN OUT
+* VSS reaches only the drawn substrate tie, no device here
 
 * unit device: W 2u, L 20u, one finger, the same as every core tail unit
 * Diode and copy are two units each, drawn ABBA, so a 1:1 copy and a tail of
@@ -12,8 +13,4 @@ XMD2 IN IN VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 1:1 copy
 XMC1 OUT IN VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2 OUT IN VDDG VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* estimated wire loads
-XCW1 IN VDDG cparasitic c=3f
-XCW2 OUT VDDG cparasitic c=3f
 .ends bias_mirror

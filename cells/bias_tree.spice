@@ -5,7 +5,7 @@
 * The mirror's diode sits on VTAIL itself, so each core tail is a whole-unit copy of it
 * with no NMOS leg between. IBIAS reaches the diode through a cascode diode, so the pin
 * doubles as the cascode gate line one Vsg below VTAIL.
-XMIR VDDG VTAIL NCOPY bias_mirror
+XMIR VDDG VSS VTAIL NCOPY bias_mirror
 XMP0C IBIAS IBIAS VTAIL VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror unit: its gate current adds to the pin, not to a copy
 XMP1C NCAS IBIAS NCOPY VDDG sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same device, so NCOPY sits at VTAIL
 

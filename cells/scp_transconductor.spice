@@ -46,33 +46,4 @@ XMXB4 SX3 NB SX4 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.4
 XMXB5 SX4 NB SX5 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
 XMXB6 SX5 NB SX6 VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
 XMXB7 SX6 NB VSS VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ stack
-
-* estimated wire loads
-XCW1 T VSS cparasitic c=6f
-XCW2 NA VSS cparasitic c=4f
-XCW3 NB VSS cparasitic c=4f
-XCW4 SA1 VSS cparasitic c=1f
-XCW5 SA2 VSS cparasitic c=1f
-XCW6 SA3 VSS cparasitic c=1f
-XCW7 SA4 VSS cparasitic c=1f
-XCW8 SA5 VSS cparasitic c=1f
-XCW9 SA6 VSS cparasitic c=1f
-XCW10 SO1 VSS cparasitic c=1f
-XCW11 SO2 VSS cparasitic c=1f
-XCW12 SO3 VSS cparasitic c=1f
-XCW13 SO4 VSS cparasitic c=1f
-XCW14 SO5 VSS cparasitic c=1f
-XCW15 SO6 VSS cparasitic c=1f
-XCW16 SB1 VSS cparasitic c=1f
-XCW17 SB2 VSS cparasitic c=1f
-XCW18 SB3 VSS cparasitic c=1f
-XCW19 SB4 VSS cparasitic c=1f
-XCW20 SB5 VSS cparasitic c=1f
-XCW21 SB6 VSS cparasitic c=1f
-XCW22 SX1 VSS cparasitic c=1f
-XCW23 SX2 VSS cparasitic c=1f
-XCW24 SX3 VSS cparasitic c=1f
-XCW25 SX4 VSS cparasitic c=1f
-XCW26 SX5 VSS cparasitic c=1f
-XCW27 SX6 VSS cparasitic c=1f
 .ends scp_transconductor

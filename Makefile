@@ -16,7 +16,7 @@ setup: $(VENV)/.installed
 
 $(VENV)/.installed:
 	$(SYSTEM_PYTHON) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy klayout
 	touch $@
 
 build: setup build/rtl/wake_sequencer_cosim.vvp
@@ -38,7 +38,7 @@ signoff: build
 	  $(PYTHON) tools/bench_time.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test rules signoff
 
 # the whole macro at the typical corner, one bench after the other
 typical: build

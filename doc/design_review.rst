@@ -98,3 +98,104 @@ unless the failure log is named.
      - minor
      - The datasheet states it.
      - The datasheet.
+
+Review of the macro as first built
+----------------------------------
+
+The landed macro was then run at the crossings of the specification's ranges, with the input
+off VCM and into a resetting sampler, and its revised plan was read once more for faults
+between its parts. Every repair below is in the design, and the figures that cover it are
+named with their run. Unless another run is named, they are from ``signoff sim`` runs of the
+bench named, on the commit given in doc/corners.rst or in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ff, 1.08 V, 70 C with wcs passives the cutoff was 74.1 Hz, and the spread over
+       process, supply and temperature was 1.55 to 1. The tree's tail diode and the tails
+       were different devices, fed through an NMOS leg, and gate current at ff and 70 C
+       pulled the reference nodes.
+     - serious
+     - Each tail is four units (W = 2 um, L = 20 um) of the device that the bias mirror's
+       diode is built from, on the diode's own line, with no NMOS leg between. The plates
+       were resized so the spread sits inside 80 to 120 Hz. A fifth corner, fast_hot_wcs,
+       is locked.
+     - The cutoff, cutoff_crossings and cutoff_mismatch rows on the extracted core. The
+       bias bench prints the tail over IBIAS at each corner. doc/corners.rst keeps the
+       budget beside the measured spread.
+   * - R12
+     - With the input 20 mV off VCM the output needed 9.2 to 9.6 ms to settle, and READY
+       rose at 8.4 ms, before it had.
+     - serious
+     - See R18 and R19.
+     - The wakeup, wakeup_offset and READY margin rows.
+   * - R13
+     - ``make setup`` installed into the system Python, which a stock Debian refuses.
+     - minor
+     - ``make`` builds a virtual environment under build/ and every target and post script
+       uses it.
+     - .ci/run on a clean clone with an empty HOME.
+   * - R14
+     - VCM is VDDA/3, so OUT follows a third of the supply ripple. The stretch row reads
+       about 10 dB.
+     - minor
+     - The psrr bench also prints the rejection of OUT against VCM. It is only about 12 dB,
+       because the front end refers IN to VCM and the filter delays the ripple on its way
+       to OUT, so OUT and VCM no longer move together at 50 Hz. A supply-independent VCM
+       remains later work, and psrr_50hz stays on the pending list.
+     - The psrr bench (psrr_50hz_db and psrr_vcm_50hz_db) and the datasheet.
+   * - R15
+     - The stop band flattens near -46 dB above 2 kHz, and 1 kHz sits in a notch.
+     - minor
+     - None needed for the rows. The ac bench prints the highest gain from 1 to 10 kHz.
+     - The ac bench's stopband_peak_db and the datasheet's frequency response.
+   * - R16
+     - A sampler that resets its 1 pF to VSS is recharged by the follower's pull-up alone.
+     - minor
+     - The datasheet gives the acquisition time that such a sampler needs.
+     - ``make sampler`` (benches/sampler.sp, error at the sampling instant against the
+       acquisition time), recorded in the datasheet.
+   * - R17
+     - The highest cutoff (ss, 1.32 V) and the worst THD (ff, 0 C, wcs) lay at no locked
+       corner.
+     - serious
+     - Two locked rows hold the crossings.
+     - cutoff_crossings and thd_crossings, on the extracted core. ``make crossings`` runs
+       each block's shortest bench at the other crossings (doc/corners.rst).
+   * - R18
+     - The wake-up budget still counted the core boost that had been removed, and at 80 Hz
+       the off-VCM wake-up would reach 10 to 11 ms.
+     - serious
+     - PRECHARGE_FIX
+     - The wakeup row at five corners, wakeup_mismatch at slow_cold and fast_hot_wcs, and
+       the wake-up with the input 20 mV above and below VCM.
+   * - R19
+     - No row saw R12's failing case, so a build that failed it landed green.
+     - serious
+     - Own rows hold the wake-up with the input 20 mV above and below VCM (at most 10 ms at
+       slow_cold and fast_hot_wcs) and READY's time minus the settling time (at least zero
+       in every wake-up run, samples included).
+     - Those rows in signoff/fusedlowpass.toml.
+   * - R20
+     - The spread allowance was spent before the slope factor was counted: 5.5 % of IBIAS
+       lost to the bench mirror's gate current, 5 % more in the tree, and about 1.3 % of
+       mismatch per sigma.
+     - serious
+     - No NMOS leg between IBIAS and the tails, 800 um2 of gate on the tail line, and a
+       bench mirror of W/L 1/50 devices whose own gate current is 0.9 % of IBIAS at ff and
+       70 C. The mismatch budget is 1.0 % per sigma.
+     - The cutoff rows and doc/corners.rst.
+   * - R21
+     - Probes of devices inside a drawn cell void the run once the cell is extracted.
+     - serious
+     - The bias and thd benches take their figures from port currents and node voltages
+       (0 V sources in the supply lead and the IBIAS pin, pins held at 0.4 V, a small step
+       for the slope factor, the ceiling from the tree's cascode current).
+     - The thd, bias and noise benches run on the extracted core in CI.

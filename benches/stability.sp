@@ -1,4 +1,4 @@
-* stability: loop gain of the mid-rail buffer in the normal, charge and release states
+* stability: loop gain of the mid-rail buffer in the normal, charge and release states, and of the precharge buffer
 .include ../cells/bias_tree.spice
 .include ../cells/biquad_core.spice
 .param release_level=1 boost_level=0 pin_side=57.7u
@@ -15,11 +15,14 @@ XBBIAS BIAS_ON BIAS_ON_D VDDD 0 sg13g2_buf_1
 XBRELEASE RELEASE RELEASE_D VDDD 0 sg13g2_buf_1
 XBBOOST BOOST BOOST_D VDDD 0 sg13g2_buf_1
 
-* the macro's blocks, with the buffer's feedback input on its own node
-XSW VDDA 0 BIAS_ON RELEASE BOOST VDDG BST BSTB VCM OUT VA VB VO switch_bank
+* the macro's blocks, with each buffer's feedback input on its own node
+* While charging, the precharge buffer drives C1 and C2 through the gates and the mid-rail
+* buffer drives the VCM pin alone.
+XSW VDDA 0 BIAS_ON RELEASE BOOST VDDG BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO switch_bank
 XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
 XCORE VDDG 0 VTAIL IN VA VB VO biquad_core
 XBUF VDDG 0 VPFIX BST BSTB VCM FB midrail_buffer
+XPRE VDDG 0 VPFIX BSTB PRECHARGE PRECHARGE_B IN VPRE FBP precharge_buffer
 XFOL VDDG 0 VPFIX VO OUT output_follower
 
 * loop probe at FB, a series voltage and a shunt current
@@ -27,6 +30,8 @@ XFOL VDDG 0 VPFIX VO OUT output_follower
 * voltage ratio alone reads far too high there. Both injections give the true loop gain.
 VINJ FB VCM dc 0 ac 0
 IINJ 0 FB dc 0 ac 0
+VINJP FBP VPRE dc 0 ac 0
+IINJP 0 FBP dc 0 ac 0
 
 * VCM pin, 5 pF or bare (a minimum cap_cmim), the front end's 100 kOhm into IN, and the sampling capacitor
 XCPIN VCM 0 cap_cmim w={pin_side} l={pin_side}
@@ -38,7 +43,7 @@ XCL OUT 0 cap_cmim w=25.8u l=25.8u
 * Each state runs with the 5 pF pin and with a bare pin, which the wake-up bench has.
 * The margin is taken at every 0 dB crossing, since a second crossover near 1 MHz
 * can follow a good first one.
-foreach index 0 1 2
+foreach index 0 1 2 3
   if $index = 0
     set state = normal
     alterparam release_level=1
@@ -54,6 +59,11 @@ foreach index 0 1 2
     alterparam release_level=1
     alterparam boost_level=1
   end
+  if $index = 3
+    set state = precharge
+    alterparam release_level=0
+    alterparam boost_level=1
+  end
   let crossings = 0
   let worst = 360
   let worst_hz = 0
@@ -62,17 +72,33 @@ foreach index 0 1 2
     reset
 
     * voltage injection
-    alter @vinj[acmag]=1
-    alter @iinj[acmag]=0
-    ac dec 20 1 100meg
-    let voltage_ratio = -v(vcm)/v(fb)
+    if $index = 3
+      alter @vinjp[acmag]=1
+      alter @iinjp[acmag]=0
+      ac dec 20 1 100meg
+      let voltage_ratio = -v(vpre)/v(fbp)
+    else
+      alter @vinj[acmag]=1
+      alter @iinj[acmag]=0
+      ac dec 20 1 100meg
+      let voltage_ratio = -v(vcm)/v(fb)
+    end
     set voltage_plot = $curplot
 
     * current injection
-    alter @vinj[acmag]=0
-    alter @iinj[acmag]=1
-    ac dec 20 1 100meg
-    let current_ratio = i(vinj)/(1 - i(vinj))
+    if $index = 3
+      alter @vinjp[acmag]=0
+      alter @iinjp[acmag]=1
+      ac dec 20 1 100meg
+      let current_ratio = i(vinjp)/(1 - i(vinjp))
+      alter @iinjp[acmag]=0
+    else
+      alter @vinj[acmag]=0
+      alter @iinj[acmag]=1
+      ac dec 20 1 100meg
+      let current_ratio = i(vinj)/(1 - i(vinj))
+      alter @iinj[acmag]=0
+    end
     let voltage_ratio = {$voltage_plot}.voltage_ratio
     let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
     let loop_db = db(loop)

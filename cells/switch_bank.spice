@@ -1,5 +1,5 @@
 * Supply header, precharge gates, power-down clamps and their VDDA drivers
-.subckt switch_bank VDDA VSS BIAS_ON RELEASE BOOST VDDG BST BSTB VCM OUT VA VB VO
+.subckt switch_bank VDDA VSS BIAS_ON RELEASE BOOST VDDG BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO
 
 * Level shifters from VDDD to VDDA. The macro has no VDDD pin, so the complements
 * of RELEASE and BOOST are made by inverters that take their supply from the
@@ -95,16 +95,18 @@ XMCV1 VCM SLEEP CLAMP_V VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 XMCV2 CLAMP_V SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCO1 OUT SLEEP CLAMP_O VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCO2 CLAMP_O SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCP1 VPRE SLEEP CLAMP_P VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds VA, VB and VO through the gates
+XMCP2 CLAMP_P SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * precharge gates
 * The PMOS wells sit on VDDG, so their junctions carry no bias in power-down.
 * Gate tunneling of the NMOS at VDDA is the largest single power-down current.
-XMGAN VA PRECHARGE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.2 kOhm at tt, 7.3 kOhm at ss 0 C (node at 0.4 V), 0.28 nA of gate leakage in power-down at ff 70 C
-XMGAP VA PRECHARGE_B VCM VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small: barely on at 0.4 V, and its junctions leak into the node
-XMGBN VB PRECHARGE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGBP VB PRECHARGE_B VCM VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMGON VO PRECHARGE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGOP VO PRECHARGE_B VCM VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGAN VA PRECHARGE VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.2 kOhm at tt, 7.3 kOhm at ss 0 C (node at 0.4 V), 0.28 nA of gate leakage in power-down at ff 70 C
+XMGAP VA PRECHARGE_B VPRE VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small: barely on at 0.4 V, and its junctions leak into the node
+XMGBN VB PRECHARGE VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGBP VB PRECHARGE_B VPRE VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGON VO PRECHARGE VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGOP VO PRECHARGE_B VPRE VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * estimated wire loads
 XCW1 BIAS_HI VSS cparasitic c=2f

@@ -49,6 +49,11 @@ def settling_time(time, values, start, target, tolerance):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
+def ready_margin(start, settled, ready):
+    """READY's time minus the settling time, both from the enable; negative when READY comes first."""
+    return (ready - start) - settled
+
+
 def measure(argv):
     parser = Parser(prog="fusedlowpass_measure.settling", description=__doc__)
     parser.add_argument("--file", required=True)
@@ -62,6 +67,7 @@ def measure(argv):
     parser.add_argument("--final-drift", type=float, default=1e-4, help="largest movement over the final window, V")
     parser.add_argument("--name", default="wakeup_ms")
     parser.add_argument("--ready-name", default="ready_ms")
+    parser.add_argument("--margin-name", default="ready_margin_ms")
     arguments = parser.parse_args(argv)
     for option in ("tolerance", "final_window", "final_drift"):
         value = getattr(arguments, option)
@@ -77,12 +83,14 @@ def measure(argv):
         if not time[0] <= start < time[-1]:
             raise MeasureError(f"--enable-time {start:g} s lies outside the record")
     target = final_value(time, output, arguments.final_window, arguments.final_drift)
-    figures = [(arguments.name, 1e3 * settling_time(time, output, start, target, arguments.tolerance))]
+    settled = settling_time(time, output, start, target, arguments.tolerance)
+    figures = [(arguments.name, 1e3 * settled)]
     if arguments.ready_column:
         ready = logic_edge(time, record.column(arguments.ready_column), arguments.ready_column)
         if ready < start:
             raise MeasureError(f"{arguments.ready_column} rises before the enable")
         figures.append((arguments.ready_name, 1e3 * (ready - start)))
+        figures.append((arguments.margin_name, 1e3 * ready_margin(start, settled, ready)))
     figures.append((f"{arguments.name}_final_v", target))
     return figures
 

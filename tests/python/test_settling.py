@@ -78,6 +78,14 @@ class SettlingTimeTest(unittest.TestCase):
             self.settle(numpy.full_like(self.time, FINAL))
 
 
+class ReadyMarginTest(unittest.TestCase):
+
+    def test_known_answer_and_sign(self):
+        self.assertAlmostEqual(settling.ready_margin(1e-3, 6e-3, 9.4e-3), 2.4e-3, delta=1e-12)
+        self.assertAlmostEqual(settling.ready_margin(1e-3, 6e-3, 5e-3), -2e-3, delta=1e-12)
+        self.assertAlmostEqual(settling.ready_margin(2e-3, 6e-3, 9.4e-3), 1.4e-3, delta=1e-12)
+
+
 class LogicEdgeTest(unittest.TestCase):
 
     def test_one_rising_edge(self):
@@ -117,10 +125,31 @@ class CommandTest(unittest.TestCase):
                                                  "--ready-column", "v(ready)"])
         self.assertEqual(status, 0, lines)
         found = figures(lines)
-        self.assertEqual(set(found), {"wakeup_ms", "ready_ms", "wakeup_ms_final_v"})
+        self.assertEqual(set(found), {"wakeup_ms", "ready_ms", "ready_margin_ms", "wakeup_ms_final_v"})
         self.assertAlmostEqual(found["wakeup_ms"], 1e3 * TAU * math.log(FINAL / 1e-3), delta=5e-3)
         self.assertAlmostEqual(found["ready_ms"], 8.4, delta=1e-3)
         self.assertAlmostEqual(found["wakeup_ms_final_v"], FINAL, delta=1e-6)
+
+    def test_ready_margin_both_signs(self):
+        settled = 1e3 * TAU * math.log(FINAL / 1e-3)
+        for ready_at in (9.4e-3, 4e-3):
+            with self.subTest(ready_at=ready_at):
+                self.time = with_edges(uneven_time(30e-3, 10e-6), ENABLE, ready_at)
+                path = self.record(ready_at=ready_at)
+                status, lines = run_main(settling.main, ["--file", str(path), "--enable-column", "v(en)",
+                                                         "--ready-column", "v(ready)"])
+                self.assertEqual(status, 0, lines)
+                found = figures(lines)
+                expected = 1e3 * (ready_at - ENABLE) - settled
+                self.assertAlmostEqual(found["ready_margin_ms"], expected, delta=5e-3)
+                self.assertAlmostEqual(found["ready_margin_ms"], found["ready_ms"] - found["wakeup_ms"], delta=1e-5)
+        self.assertLess(found["ready_margin_ms"], -2.9)
+
+    def test_no_margin_without_ready(self):
+        path = self.record()
+        status, lines = run_main(settling.main, ["--file", str(path), "--enable-column", "v(en)"])
+        self.assertEqual(status, 0, lines)
+        self.assertNotIn("ready_margin_ms", figures(lines))
 
     def test_enable_time_in_place_of_a_column(self):
         path = self.record()

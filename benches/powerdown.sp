@@ -32,7 +32,7 @@ save @n.xdut.xsw.xmrp3.nsg13_lv_pmos[ise] @n.xdut.xsw.xmrp3.nsg13_lv_pmos[ibe]
 save @n.xdut.xsw.xmxp1.nsg13_lv_pmos[ise] @n.xdut.xsw.xmxp1.nsg13_lv_pmos[ibe]
 save @n.xdut.xsw.xmxp3.nsg13_lv_pmos[ise] @n.xdut.xsw.xmxp3.nsg13_lv_pmos[ibe]
 save @n.xdut.xsw.xmbb1.nsg13_lv_nmos[ige] @n.xdut.xsw.xmbb2.nsg13_lv_nmos[ige] @n.xdut.xsw.xmbb3.nsg13_lv_nmos[ige]
-save v(vdda) v(xdut.xsw.sleep) v(xdut.xsw.precharge) v(xdut.bst) v(vcm) v(out)
+save v(vdda) v(xdut.xsw.sleep) v(xdut.precharge) v(xdut.bst) v(vcm) v(out) v(xdut.vpre)
 tran 20u 4m
 
 let total = -vdda#branch*1e9
@@ -47,16 +47,18 @@ let shift_boost = -(@n.xdut.xsw.xmxp1.nsg13_lv_pmos[ise] + @n.xdut.xsw.xmxp1.nsg
 let shifters = shift_bias + shift_release + shift_boost
 let rest = total - header - sleep - precharge - boost - shifters
 
-* controls must be in the OFF state, and VCM and OUT held at VSS
+* controls must be in the OFF state, and VCM, OUT and the precharge node held at VSS
 meas tran vdda_v avg v(vdda) from=2m to=4m
 meas tran sleep_v avg v(xdut.xsw.sleep) from=2m to=4m
-meas tran precharge_v avg v(xdut.xsw.precharge) from=2m to=4m
+meas tran precharge_v avg v(xdut.precharge) from=2m to=4m
 meas tran bst_v avg v(xdut.bst) from=2m to=4m
 meas tran vcm_v avg v(vcm) from=2m to=4m
 meas tran out_v avg v(out) from=2m to=4m
+meas tran vpre_v avg v(xdut.vpre) from=2m to=4m
 let vcm_mv = vcm_v*1e3
 let out_mv = out_v*1e3
-print vcm_mv out_mv
+let vpre_mv = vpre_v*1e3
+print vcm_mv out_mv vpre_mv
 
 * average over the second half, and the drift against the first half
 meas tran second_half_na avg total from=2m to=4m
@@ -71,7 +73,7 @@ let powerdown_drift_na = second_half_na - first_half_na
 print powerdown_drift_na
 
 * The figure is left out unless the macro is really off, so the row fails.
-if sleep_v > 0.95*vdda_v & precharge_v > 0.95*vdda_v & bst_v < 0.05*vdda_v & abs(vcm_mv) < 10 & abs(out_mv) < 10
+if sleep_v > 0.95*vdda_v & precharge_v > 0.95*vdda_v & bst_v < 0.05*vdda_v & abs(vcm_mv) < 10 & abs(out_mv) < 10 & abs(vpre_mv) < 10
   let powerdown_current_na = second_half_na
   print powerdown_current_na
 else

@@ -63,27 +63,30 @@ Operation
      - 0
      - 0
      - until EN is seen high
-     - every branch open; the gated rail, VCM and OUT pulled to VSS, C1 and C2 on VCM
+     - every branch open; the gated rail, VCM, OUT and, through the precharge gates, C1 and C2
+       pulled to VSS
    * - CHARGE
      - 1
      - 0
      - 1
      - 0
      - 48 (1.46 ms)
-     - bias on; the boosted buffer charges C1 and C2 to VCM
+     - bias on; the precharge buffer copies IN onto VA, VB and VO through the gates, and the
+       boosted mid-rail buffer brings up VCM
    * - SETTLE_FAST
      - 1
      - 1
      - 1
      - 0
      - 32 (0.98 ms)
-     - capacitors released, buffer still boosted
+     - capacitors released, precharge buffer off and its output held at IN, mid-rail buffer
+       still boosted
    * - SETTLE
      - 1
      - 1
      - 0
      - 0
-     - 192 (5.86 ms)
+     - 240 (7.32 ms)
      - normal operation, READY held back
    * - ON
      - 1

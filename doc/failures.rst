@@ -160,3 +160,45 @@ Device totals of the noise analysis
   uVrms, which is also what integrating its spectrum gives. Fix: the noise shares are computed
   from the sources of each device, and the post script fails unless they add up to the total
   within 1 %.
+
+Wake-up
+-------
+
+Precharge to VCM
+  C1 and C2 were precharged to VCM through the switch bank while the boosted mid-rail buffer
+  drove the pin. With the input's DC 20 mV off VCM the wakeup bench needed 9.2 to 9.6 ms to
+  come within 1 mV at tt and slow_cold, and READY rose at 8.38 ms, before the output had
+  settled. The filter must then slew its whole state through the followers' nanoamps. Fix: a
+  gated copy of IN (precharge_buffer) drives VA, VB and VO through the gates during CHARGE, and
+  VCM no longer sees C1 and C2.
+
+Offset of the plain mirror
+  The first precharge buffer had a plain NMOS mirror under its PMOS pair. Its diode sat at
+  0.12 V at ff 70 C while the output sat at the input level, and the copy was 4 to 11 mV low over
+  0.26 to 0.56 V (dc run of the buffer alone, fast_hot_wcs). Fix: a cascoded mirror, which holds
+  the copy's drain at the diode's own Vds. The offset is now -0.7 to 0 mV at fast_hot_wcs and
+  -0.1 to 0.5 mV at slow_cold over the same range.
+
+Precharge node after RELEASE
+  With the tail off, the mirror still held its gate charge and pulled the precharge node to 5 mV.
+  The off gates then drew from VA, VB and VO, and the core settled 7.7 mV away from its own
+  operating point (wakeup bench, fast_hot_wcs, final OUT 537.1 mV against 544.9 mV). Holding the
+  node at IN through a switch was not enough on its own: the off mirror still leaks about 10 nA
+  at ff 70 C, which the switch drew from IN, 1.3 mV through the 100 kOhm. Fix: both mirror gates
+  are pulled to VSS, a switch on PRECHARGE takes the mirror off the output, and a switch on
+  PRECHARGE_B holds the output at IN. The gates now see only the followers' offsets, as they
+  did with VCM on their far side, and IN sits within 20 uV of VCM.
+
+Followers' own offsets
+  A copy of IN leaves VO and C2 off the core's own operating point by the followers' offsets,
+  which the copy cannot know. At fast_hot_wcs they are 4.4 mV a follower on the input side and
+  13 mV from VO to VB (offset deck in the ON state, schematic), so the wake-up there stays 9.2 to
+  9.4 ms with the input at VCM or 20 mV off it. Only the dependence on the input is gone. SETTLE
+  was raised from 192 to 240 cycles so that READY follows the slowest mismatch sample.
+
+Precharge from VA
+  To take XIN's offset into the precharge, the buffer was tried with its input on VA, driving
+  VO alone, with VA and VB left to XIN and XC2 during CHARGE. The path from VA through the
+  buffer, XREP, XC2 and C2 back to VA is positive feedback, and with XIN's nanoamps as the only
+  restoring force VA ran up to 0.74 V during CHARGE and the output was still 5 mV off at 10 ms
+  (wakeup bench with the input at VCM, fast_hot_wcs). Not taken: the buffer copies IN.

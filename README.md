@@ -17,8 +17,9 @@ output within a few milliseconds.
              ▲  BIAS_ON RELEASE BOOST    bias_tree ──► biquad_core ──► output_follower ──► OUT (1 pF)
              │                           IBIAS pin     4 x scp_transconductor
  EN, CLK ► wake_sequencer (VDDD)                       C1 = 300 pF, C2 = 150 pF
-             └──► READY                                  ▲ precharge of VA, VB, VO
-                                          midrail_buffer ┴──► VCM (VDDA/3, boosted output stage)
+             └──► READY                                  ▲ precharge of VA, VB, VO (CHARGE only)
+                                        precharge_buffer ┘◄── IN (gated copy, no DC current)
+                                          midrail_buffer ───► VCM (VDDA/3, boosted output stage)
  IN (from VCM through 100 kOhm) ──► biquad_core
 ```
 
@@ -27,6 +28,9 @@ drives VO from VA, with C1 from VO to ground. XREP and XC2 copy VO onto VB, and 
 VA and VB, so no follower carries the currents of both capacitors. Each follower is a quad of
 PMOS devices on one tail with NMOS mirror loads, so its sinks are copies of its own free drains
 and the tail's noise cancels.
+
+At wake-up the precharge buffer, a gated unity-gain copy of IN, charges C1 and C2 to the
+input's level during CHARGE, so the wake-up does not depend on where the input's DC sits.
 
 ## Results
 
@@ -81,7 +85,7 @@ Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per file: the leaves scp_transconductor, bias_mirror, midrail_buffer, output_follower and switch_bank, and the parents bias_tree, biquad_core and fusedlowpass |
+| `cells/` | one SPICE subcircuit per file: the leaves scp_transconductor, bias_mirror, midrail_buffer, precharge_buffer, output_follower and switch_bank, and the parents bias_tree, biquad_core and fusedlowpass |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, one per bench of `signoff/fusedlowpass.toml`, and shared sources in `benches/common/` |
 | `python/fusedlowpass_measure/` | THD, settling, tone-gain and noise-share measurements that the benches run as post scripts |

@@ -103,8 +103,9 @@ XMCP2 CLAMP_P SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 * Gate tunneling of the NMOS at VDDA is the largest single power-down current.
 XMGAN VA PRECHARGE VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.2 kOhm at tt, 7.3 kOhm at ss 0 C (node at 0.4 V), 0.28 nA of gate leakage in power-down at ff 70 C
 XMGAP VA PRECHARGE_B VPRE VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small: barely on at 0.4 V, and its junctions leak into the node
-XMGBN VB PRECHARGE VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGBP VB PRECHARGE_B VPRE VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* VB's gate stays open during CHARGE. XC2 then charges C2 to the core's own offset from VO,
+* 17 mV at fast_hot_wcs, which a shared precharge level would leave for the filter to settle.
+XMGBN VB SLEEP VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds VB at VSS in power-down only
 XMGON VO PRECHARGE VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMGOP VO PRECHARGE_B VPRE VDDG sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

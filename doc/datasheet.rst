@@ -71,8 +71,8 @@ Operation
      - 1
      - 0
      - 48 (1.46 ms)
-     - bias on; the precharge buffer copies IN onto VA, VB and VO through the gates, and the
-       boosted mid-rail buffer brings up VCM
+     - bias on; the precharge buffer copies IN onto VA and VO through the gates, XC2 charges C2
+       to the core's own offset, and the boosted mid-rail buffer brings up VCM
    * - SETTLE_FAST
      - 1
      - 1

@@ -169,7 +169,7 @@ Precharge to VCM
   drove the pin. With the input's DC 20 mV off VCM the wakeup bench needed 9.2 to 9.6 ms to
   come within 1 mV at tt and slow_cold, and READY rose at 8.38 ms, before the output had
   settled. The filter must then slew its whole state through the followers' nanoamps. Fix: a
-  gated copy of IN (precharge_buffer) drives VA, VB and VO through the gates during CHARGE, and
+  gated copy of IN (precharge_buffer) drives VA and VO through the gates during CHARGE, and
   VCM no longer sees C1 and C2.
 
 Offset of the plain mirror
@@ -190,11 +190,14 @@ Precharge node after RELEASE
   did with VCM on their far side, and IN sits within 20 uV of VCM.
 
 Followers' own offsets
-  A copy of IN leaves VO and C2 off the core's own operating point by the followers' offsets,
-  which the copy cannot know. At fast_hot_wcs they are 4.4 mV a follower on the input side and
-  13 mV from VO to VB (offset deck in the ON state, schematic), so the wake-up there stays 9.2 to
-  9.4 ms with the input at VCM or 20 mV off it. Only the dependence on the input is gone. SETTLE
-  was raised from 192 to 240 cycles so that READY follows the slowest mismatch sample.
+  A copy of IN on VA, VB and VO leaves VO and C2 off the core's own operating point by the
+  followers' offsets, which the copy cannot know. At fast_hot_wcs they are 4.4 mV a follower on
+  the input side and 13 mV from VO to VB (offset deck in the ON state, schematic), so C1 starts
+  8.8 mV and C2 17.4 mV off, and the wake-up there stayed 9.2 to 9.4 ms with the input at VCM
+  or 20 mV off it (wakeup bench, 8 mismatch samples). Fix: VB's gate is open during CHARGE, so
+  XC2, which follows VO through XREP, charges C2 to its own offset while VA and VO are held. C2
+  then starts within 0.6 mV of its final voltage, and the wake-up at fast_hot_wcs fell from
+  9.25 to 7.14 ms with the input at VCM. C1's 8.8 mV remains.
 
 Precharge from VA
   To take XIN's offset into the precharge, the buffer was tried with its input on VA, driving

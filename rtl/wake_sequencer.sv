@@ -5,13 +5,13 @@
 // SETTLE for fixed numbers of clock cycles and then raises READY. EN seen low
 // returns it to OFF on the next edge from any state. The state register holds
 // the four outputs themselves, so every output comes straight from a flop.
-// SETTLE puts READY 9.85 ms after EN, 0.40 ms after the slowest wake-up we
-// have seen (9.45 ms, fast_hot_wcs, 8 mismatch samples) and under the 10 ms
-// budget. Going past 244 cycles breaks that budget.
+// SETTLE puts READY 7.90 ms after EN, 0.59 ms after the slowest wake-up we
+// have seen (7.31 ms, fast_hot_wcs, 8 mismatch samples). Past 244 cycles
+// READY would break the 10 ms budget.
 module wake_sequencer #(
     parameter int CHARGE_CYCLES = 48,
     parameter int SETTLE_FAST_CYCLES = 32,
-    parameter int SETTLE_CYCLES = 240
+    parameter int SETTLE_CYCLES = 176
 ) (
     input  logic CLK,
     input  logic RST_N,

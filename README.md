@@ -17,7 +17,7 @@ output within a few milliseconds.
              ▲  BIAS_ON RELEASE BOOST    bias_tree ──► biquad_core ──► output_follower ──► OUT (1 pF)
              │                           IBIAS pin     4 x scp_transconductor
  EN, CLK ► wake_sequencer (VDDD)                       C1 = 300 pF, C2 = 150 pF
-             └──► READY                                  ▲ precharge of VA, VB, VO (CHARGE only)
+             └──► READY                                  ▲ precharge of VA, VO (CHARGE only)
                                         precharge_buffer ┘◄── IN (gated copy, no DC current)
                                           midrail_buffer ───► VCM (VDDA/3, boosted output stage)
  IN (from VCM through 100 kOhm) ──► biquad_core
@@ -29,8 +29,9 @@ VA and VB, so no follower carries the currents of both capacitors. Each follower
 PMOS devices on one tail with NMOS mirror loads, so its sinks are copies of its own free drains
 and the tail's noise cancels.
 
-At wake-up the precharge buffer, a gated unity-gain copy of IN, charges C1 and C2 to the
-input's level during CHARGE, so the wake-up does not depend on where the input's DC sits.
+At wake-up the precharge buffer, a gated unity-gain copy of IN, charges VA and VO to the
+input's level during CHARGE, while XC2 charges C2 to the core's own offset. The wake-up then
+does not depend on where the input's DC sits.
 
 ## Results
 

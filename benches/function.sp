@@ -2,7 +2,7 @@
 .include ../cells/fusedlowpass.spice
 .param enable_time=1m
 
-* The clock stops after 384 cycles (11.7 ms), 2.8 ms after READY. Its edges set most of the
+* The clock stops after 384 cycles (11.7 ms), 2.0 ms after READY. Its edges set most of the
 * time steps, and with no transistor load they change nothing once the sequencer is in ON.
 .param clock_cycles=384
 .param tone_start=12m

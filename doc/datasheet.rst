@@ -27,7 +27,7 @@ Pins
        from a PMOS diode inside the macro; the pin sits about two Vsg below VDDA
    * - IN
      - input
-     - filter input, DC at VCM, from a source of up to 100 kOhm
+     - filter input, DC within 100 mV of VCM (see Wake-up), from a source of up to 100 kOhm
    * - OUT
      - output
      - filter output for a 1 pF sampling capacitor, one PMOS Vsg (267 mV mean at tt in the run below) above the
@@ -86,7 +86,7 @@ Operation
      - 1
      - 0
      - 0
-     - 240 (7.32 ms)
+     - 202 (6.16 ms)
      - normal operation, READY held back
    * - ON
      - 1
@@ -163,24 +163,6 @@ drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
      - 2.39
      - nA
      - at most 10, fast_hot with VDDD at 1.08 and 1.32 V
-   * - Wake-up, EN to OUT within 1 mV
-     - 1.62
-     - 2.98
-     - 7.60
-     - ms
-     - at most 10, wakeup bench with the sequencer
-   * - Wake-up, 8 mismatch samples at slow_cold
-     - 1.56
-     -
-     - 1.63
-     - ms
-     - at most 10
-   * - EN to READY
-     -
-     - 8.38
-     -
-     - ms
-     - 272 clock cycles after EN is seen high, every corner
    * - Buffer phase margin, normal, charging and after release
      - 61.3
      -
@@ -228,6 +210,78 @@ The noise bench's post script splits the output noise power by block and device 
 16 % for its NMOS mirror stacks, 27 % for the mid-rail buffer (15 % from its resistor divider),
 7 % for the bias tree, 5 % for the output follower and 4 % for the bench's IBIAS mirror.
 Flicker noise makes up 20 % of the total.
+
+Wake-up
+-------
+
+During CHARGE the precharge buffer, a unity-gain amplifier with its input on IN, drives VA and
+VO through the precharge gates, so C1 starts at the input's own level rather than at VCM. VB's
+gate stays open, and XC2 brings C2 to the core's own offset from VO. The buffer's gate on IN
+draws no DC current, its tail is switched on only while BOOST is high and RELEASE is low, and
+outside CHARGE its output is held at IN, so that the open gates see only the followers' offsets.
+In power-down its output is pulled to VSS and holds VA, VB and VO there through the gates.
+
+READY rises 282 clock cycles (8.69 ms) after EN is seen high. SETTLE was set from the slowest
+wake-up in the runs below, 8.19 ms at slow_cold over 8 mismatch samples. The figures are from
+the schematic, from ``signoff sim signoff/fusedlowpass.toml BENCH --corner CORNER`` on the
+commit that sets SETTLE to 202 cycles. The wake-up runs take the input at VCM through 100 kOhm
+unless the table gives an offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, EN to OUT within 1 mV (ms)
+     - READY after EN (ms)
+     - READY minus wake-up (ms)
+   * - tt
+     - 7.15
+     - 8.69
+     - 1.54
+   * - slow_cold
+     - 7.94
+     - 8.69
+     - 0.75
+   * - fast_hot
+     - 6.42
+     - 8.69
+     - 2.27
+   * - slow_hot
+     - 6.58
+     - 8.69
+     - 2.11
+   * - fast_hot_wcs
+     - 7.14
+     - 8.69
+     - 1.55
+   * - slow_cold, 8 mismatch samples
+     - 7.87 to 8.19
+     - 8.69
+     - 0.50 to 0.82
+   * - fast_hot_wcs, 8 mismatch samples
+     - 6.95 to 7.31
+     - 8.69
+     - 1.38 to 1.73
+   * - slow_cold, input 20 mV below and above VCM
+     - 7.94 and 7.95
+     - 8.69
+     - 0.75 and 0.74
+   * - fast_hot_wcs, input 20 mV below and above VCM
+     - 7.11 and 7.17
+     - 8.69
+     - 1.58 and 1.52
+
+The wake-up holds over an input DC range of at least 100 mV either side of VCM. At
+fast_hot_wcs (wakeup_offset bench with ``--at input_offset=-0.1,-0.05,0.05,0.1``, schematic)
+it is 7.00, 7.07, 7.20 and 7.26 ms for the input 100 and 50 mV below and 50 and 100 mV above
+VCM. Wider offsets were not run. The precharge buffer's own offset is within 0.7 mV over 0.26
+to 0.56 V at its input (dc run of the buffer alone, fast_hot_wcs and slow_cold).
+
+The precharge buffer's phase margin is 90.5 to 91.9 degrees at the five corners, near 4 kHz
+(stability bench). It costs nothing in the ON state: the active power at tt is 256.8 nW as
+before (power bench), and the power-down current at fast_hot is 2.46 nA with VDDD at 1.08 and
+1.32 V (powerdown bench). The whole macro after wake-up gives 0.013 dB at 20 Hz and 62.4 dB of
+rejection at 1 kHz at tt, and -0.044 dB and 49.4 dB at fast_hot_wcs (function bench).
 
 Notes for the ADC
 -----------------

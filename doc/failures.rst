@@ -199,6 +199,16 @@ Followers' own offsets
   then starts within 0.6 mV of its final voltage, and the wake-up at fast_hot_wcs fell from
   9.25 to 7.14 ms with the input at VCM. C1's 8.8 mV remains.
 
+VB during CHARGE at slow corners
+  With VB left to XC2, the wake-up at slow_cold rose from 2.0 to 7.94 ms and at tt from 3.2 to
+  7.15 ms (wakeup bench). At slow_cold VB does not settle during CHARGE: it sits 21 mV above VA
+  at the end of CHARGE, against 1.8 mV in the ON state, and is still rising when the gates
+  open. The cause is not found yet. The change was kept because the slowest wake-up over every
+  corner and sample fell from 9.45 ms (fast_hot_wcs) to 8.19 ms (slow_cold, 8 mismatch samples).
+  SETTLE was first set to 176 cycles from the fast_hot_wcs samples alone, and READY then rose
+  up to 0.29 ms before the output had settled at slow_cold (ready_margin rows). Fix: SETTLE is
+  202 cycles, which puts READY at 8.69 ms, 0.50 ms after the slowest sample.
+
 Precharge from VA
   To take XIN's offset into the precharge, the buffer was tried with its input on VA, driving
   VO alone, with VA and VB left to XIN and XC2 during CHARGE. The path from VA through the

@@ -5,13 +5,13 @@
 // SETTLE for fixed numbers of clock cycles and then raises READY. EN seen low
 // returns it to OFF on the next edge from any state. The state register holds
 // the four outputs themselves, so every output comes straight from a flop.
-// SETTLE puts READY 7.90 ms after EN, 0.59 ms after the slowest wake-up we
-// have seen (7.31 ms, fast_hot_wcs, 8 mismatch samples). Past 244 cycles
-// READY would break the 10 ms budget.
+// SETTLE puts READY 8.69 ms after EN, 0.50 ms after the slowest wake-up we
+// have seen (8.19 ms, slow_cold, 8 mismatch samples). Past 244 cycles READY
+// would break the 10 ms budget.
 module wake_sequencer #(
     parameter int CHARGE_CYCLES = 48,
     parameter int SETTLE_FAST_CYCLES = 32,
-    parameter int SETTLE_CYCLES = 176
+    parameter int SETTLE_CYCLES = 202
 ) (
     input  logic CLK,
     input  logic RST_N,

@@ -16,7 +16,7 @@ XBRELEASE RELEASE RELEASE_D VDDD 0 sg13g2_buf_1
 XBBOOST BOOST BOOST_D VDDD 0 sg13g2_buf_1
 
 * the macro's blocks, with each buffer's feedback input on its own node
-* While charging, the precharge buffer drives C1 and C2 through the gates and the mid-rail
+* While charging, the precharge buffer drives VA and VO through the gates and the mid-rail
 * buffer drives the VCM pin alone.
 XSW VDDA 0 BIAS_ON RELEASE BOOST VDDG BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO switch_bank
 XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree

@@ -14,6 +14,10 @@ VP P 0 0.4
 VO O 0 0.4
 VX X 0 0.4
 
+* Start the lines one Vsg below the supply. At ss, 1.32 V, 70 C every stepping method of the
+* operating point failed from zero, and its transient fallback settled on a false state.
+.nodeset v(vtail)={vdd-0.38} v(vpfix)={vdd-0.4}
+
 BTEMP TK 0 V={temper+273.15}
 RTEMP TK 0 1meg
 

@@ -270,3 +270,23 @@ Precharge from VA
   buffer, XREP, XC2 and C2 back to VA is positive feedback, and with XIN's nanoamps as the only
   restoring force VA ran up to 0.74 V during CHARGE and the output was still 5 mV off at 10 ms
   (wakeup bench with the input at VCM, fast_hot_wcs). Not taken: the buffer copies IN.
+
+VB's gate against the repaired bias chain
+  The choice above was made before the bias chain was repaired. With the repaired chain and
+  the drawn cells extracted, the wakeup bench was run once more both ways (schematic
+  capacitors, input at VCM). With VB left to XC2 it gave 5.22 ms at tt, 6.15 ms at slow_cold and
+  5.05 ms at fast_hot_wcs. With VB on the precharge copy it gave 3.20, 2.93 and 8.18 ms, so the
+  copy still loses at the corner with the lowest cutoff, where the followers' offsets are
+  largest. VB stays with XC2, and SETTLE stays at 202 cycles, which leaves about 2.5 ms of
+  margin at slow_cold.
+
+Crossings
+---------
+
+False operating point of the bias bench
+  At ss, 1.32 V, 70 C with bcs passives (``make crossings``, corner ss_bcs_high_hot) every
+  stepping method of the bias bench's first operating point failed, and ngspice's transient
+  fallback settled on a false state with VPFIX at 1.25 V, IBIAS at 1.8 times its ideal value and
+  a slope factor of 0.14. The macro's own benches at the same point were normal (ac 112.0 Hz).
+  Fix: the bench sets VTAIL and VPFIX one Vsg below the supply as node sets, and source stepping
+  then converges to the true point (tail over IBIAS 2.002, slope factor 1.475).

@@ -108,7 +108,15 @@ On a fresh machine of this kind (the tools listed below and the IHP kit in `$PDK
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, builds the sequencer for co-simulation, and runs every bench of the whole macro once at the typical corner, printing its figures |
-| `make check` | the same set-up, the unit tests of the measurement package, then `signoff run` on every configuration in `signoff/`, the open items and each bench's analysis time; `.ci/run` calls it |
+| `make check` | the same set-up, the unit tests, the LU.b and wide-metal script on both drawn cells, then `signoff run` on every configuration in `signoff/`, the open items and each bench's analysis time; `.ci/run` calls it |
+| `make layout` | draws scp_transconductor and bias_mirror into `build/gds/` (part of every build) |
+| `make rules` | measures LU.b and the wide-metal spacing of both drawn cells |
+| `make crossings` | runs each block's shortest bench once at the crossings of `records/records.toml`, outside CI (table in `doc/corners.rst`) |
+| `make sampler` | records the error of a resetting 1 pF sampler against its acquisition time, outside CI (figures in the datasheet) |
+
+Every target first makes a virtual environment in `build/venv` from the system's `python3` and
+installs NumPy and KLayout's Python module there, so a stock system Python that refuses
+package installs is enough.
 
 `signoff` is the project's sign-off tool and must be installed. It judges the benches against
 the locked limits in `signoff/fusedlowpass.limits.toml`. Only a run whose last line is

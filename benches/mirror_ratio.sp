@@ -14,5 +14,6 @@ VOUT OUT HOLD 0
 op
 let copy_ratio = i(vout) / i(vin)
 print copy_ratio
+rusage time
 .endc
 .end

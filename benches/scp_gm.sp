@@ -16,5 +16,6 @@ VX X 0 0.4
 dc VP 0.399 0.401 0.002
 let gm_ns = (i(vo)[1] - i(vo)[0]) / 0.002 * 1e9
 print gm_ns
+rusage time
 .endc
 .end

@@ -180,4 +180,70 @@ crossings, so slow_hot at 1.32 V and 0 C with a high sample would sit near 114.5
 Crossings
 ---------
 
-The crossing table follows from ``make crossings``.
+Each block's shortest bench was run once at the crossings of the specification's ranges that
+no locked corner holds, by ``make crossings`` on commit ad40da3, with the drawn cells
+extracted and everything else from the schematic. The corners are defined in
+``records/records.toml``. fast_hot_wcs itself (ff, 1.08 V, 70 C, wcs) is a locked corner and is
+not repeated here. The ac and thd benches also ran at both ends of supply and temperature
+where a locked row sweeps them, and the table gives the figure at the corner's own point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 12 11 11
+
+   * - Crossing
+     - Cutoff (Hz)
+     - THD (%)
+     - Wake-up (ms)
+     - READY margin (ms)
+     - Buffer margin, least (deg)
+     - Tail over IBIAS
+     - Power-down (nA)
+   * - ss, 1.32 V, 0 C
+     - 101.72
+     - 0.354
+     - 5.67
+     - 3.02
+     - 81.7
+     - 2.000
+     - 0.13
+   * - ff, 1.08 V, 0 C
+     - 98.80
+     - 0.447
+     - 4.80
+     - 3.89
+     - 80.9
+     - 1.984
+     - 0.28
+   * - ff, 1.08 V, 0 C, wcs
+     - 89.67
+     - 0.583
+     - 4.98
+     - 3.71
+     - 89.0
+     - 1.984
+     - 0.28
+   * - ss, 1.32 V, 0 C, bcs
+     - 113.31
+     - 0.257
+     - 5.36
+     - 3.33
+     - 72.8
+     - 2.000
+     - 0.13
+   * - ss, 1.32 V, 70 C, bcs
+     - 112.02
+     - 0.164
+     - 5.31
+     - 3.38
+     - 67.0
+     - 2.002
+     - 0.15
+
+The buffer margin is the least of the mid-rail buffer's three states and the precharge
+buffer's own. The offset bench gave the core output within 5.8 mV of VCM at every crossing, and
+the bias bench held both sink ratios within 0.973 to 1.005. Every block worked at every
+crossing. The bias bench's own operating point at ss, 1.32 V, 70 C failed to converge from
+zero and fell back to a false state, so its figure there is from a rerun with node sets on
+commit 90ebe62 (see the failure log). The highest cutoff of all the runs, 113.31 Hz, is at
+ss, 1.32 V, 0 C with bcs passives, which the locked row cutoff_crossings also holds.

@@ -99,11 +99,13 @@ Operation
 Characteristics
 ---------------
 
-The figures come from one run of ``.ci/run`` on a clean clone of commit 64df5a0 and are all
-from the schematic, since no cell is drawn yet. Typical is tt at 1.2 V and 27 C. Minimum and
-maximum are taken over tt, slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C) and
-slow_hot (ss, 1.08 V, 70 C), and over the mismatch samples where the table says so. The bench
-drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
+The figures come from one run of ``.ci/run`` on a clean clone of commit 90ebe62. The two drawn
+cells, scp_transconductor and bias_mirror, are simulated extracted from their layout
+(capacitance only) with the schematic capacitors, and every other block from its schematic.
+Typical is tt at 1.2 V and 27 C. Minimum and maximum are taken over tt, slow_cold (ss, 1.08 V,
+0 C, passives wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and
+fast_hot_wcs (ff, 1.08 V, 70 C, wcs), and over the mismatch samples where the table says so.
+The bench drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
 
 .. list-table::
    :header-rows: 1
@@ -116,68 +118,98 @@ drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
      - Unit
      - Limit and condition
    * - -3 dB cutoff
-     - 91.6
-     - 98.0
-     - 113.8
+     - 87.3
+     - 100.5
+     - 111.5
      - Hz
      - 80 to 120, ac bench
-   * - -3 dB cutoff, 20 mismatch samples at slow_cold and at fast_hot
-     - 90.3
+   * - -3 dB cutoff, slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C
+     - 87.3
      -
-     - 94.7
+     - 113.3
      - Hz
      - 80 to 120
+   * - -3 dB cutoff, 20 mismatch samples at each corner but tt
+     - 86.0
+     -
+     - 113.1
+     - Hz
+     - 80 to 120
+   * - Highest gain from 1 to 10 kHz
+     -
+     - -44.6
+     - -43.3
+     - dB
+     - ac bench, near 1.9 kHz
    * - Gain at 20 Hz after wake-up
-     - -0.029
+     - -0.031
      - 0.013
-     - 0.035
+     - 0.041
      - dB
      - -0.5 to 0.5, function bench with the sequencer
    * - 20 Hz gain over 1 kHz gain after wake-up
-     - 50.1
-     - 61.2
+     - 50.0
+     - 58.8
      -
      - dB
      - at least 34, function bench
    * - Output noise, 0.5 to 250 Hz
-     - 17.8
-     - 18.7
-     - 20.2
+     - 20.7
+     - 21.7
+     - 23.5
      - uVrms
      - at most 40, noise bench
    * - THD at 70 mVrms, 20 Hz
-     - 0.15
-     - 0.33
-     - 0.44
+     - 0.17
+     - 0.31
+     - 0.48
      - %
      - at most 1, thd bench, steady state
+   * - THD at 70 mVrms, 20 Hz, fast_hot_wcs at 0 C
+     -
+     -
+     - 0.58
+     - %
+     - at most 1
    * - Active VDDA power
      -
-     - 256.8
+     - 259.1
      -
      - nW
      - at most 350, tt only
    * - Power-down VDDA current
      -
      -
-     - 2.39
+     - 2.46
      - nA
      - at most 10, fast_hot with VDDD at 1.08 and 1.32 V
-   * - Buffer phase margin, normal, charging and after release
-     - 61.3
+   * - Mid-rail buffer phase margin, normal, charging and after release
+     - 67.1
      -
      -
      - deg
      - at least 45, stability bench, VCM bare and with 5 pF
-   * - Supply rejection at 50 Hz
-     - 9.68
-     - 9.83
-     - 9.93
+   * - Precharge buffer phase margin
+     - 90.6
+     -
+     -
+     - deg
+     - at least 45, stability bench
+   * - Supply rejection at 50 Hz, VDDA to OUT
+     - 9.72
+     - 9.80
+     - 10.00
      - dB
      - stretch goal of 40, not met
+   * - Supply rejection at 50 Hz, VDDA to OUT against VCM
+     - 11.1
+     - 12.2
+     - 13.1
+     - dB
+     - psrr bench, no limit
    * - Output offset, V(OUT) minus V(VCM), one sigma
      -
-     - 0.39
+     - 0.50
      -
      - mV
      - 20 samples at tt, untrimmed, about a mean of 267 mV
@@ -191,25 +223,27 @@ drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
 The mean output offset is the output follower's Vsg. The ADC should therefore take VCM plus
 that shift as its reference, or be calibrated. The supply rejection is low because VCM is
 VDDA/3 and the input is referred to VCM, so a third of any VDDA ripple reaches the output.
+Taking OUT against VCM does not help much. IN carries the ripple through the filter, which
+at 50 Hz shifts its phase by about 45 degrees, so OUT and VCM no longer move together.
+
+The noise bench's post script splits the output noise power by block and device kind. At tt
+(same run) the shares are 31 % for the core's PMOS pairs, 12 % for its NMOS mirror stacks,
+28 % for the bias tree (mostly the PMOS diodes on VTAIL and VPFIX), 20 % for the mid-rail
+buffer (11 % from its resistor divider), 4 % for the output follower and 5 % for the bench's
+IBIAS mirror. Flicker noise makes up 32 % of the total.
 
 .. figure:: plots/frequency_response.png
 
-   Frequency response at tt, schematic (ac bench, drawn by ``make plots``)
+   Frequency response at tt, drawn cells extracted (ac bench, drawn by ``make plots`` on commit 90ebe62)
 
-Above the notch near 1 kHz the stop band flattens at -46 to -49 dB up to 10 kHz at tt (ac bench
-of ``make plots``, schematic, same circuits as the run above). The gate capacitance of the pair devices feeds the input forward to the output
+Above the notch near 1 kHz the stop band rises to its highest gain near 1.9 kHz, -44.6 dB at tt
+and -43.3 dB at fast_hot (ac bench, same run as the table), and stays below it up to 10 kHz. The gate capacitance of the pair devices feeds the input forward to the output
 there, and near 1 kHz that path cancels the biquad's own response, which gives the notch. A
 channel that needs more attenuation above 2 kHz must add a pole ahead of the ADC.
 
 .. figure:: plots/wakeup.png
 
-   Wake-up from power-down at tt, schematic (wakeup bench, drawn by ``make plots``)
-
-The noise bench's post script splits the output noise power by block and device kind. At tt
-(the same run, schematic) the shares are 41 % for the core's PMOS pairs,
-16 % for its NMOS mirror stacks, 27 % for the mid-rail buffer (15 % from its resistor divider),
-7 % for the bias tree, 5 % for the output follower and 4 % for the bench's IBIAS mirror.
-Flicker noise makes up 20 % of the total.
+   Wake-up from power-down at tt, drawn cells extracted (wakeup bench, drawn by ``make plots`` on commit 90ebe62)
 
 Wake-up
 -------
@@ -221,67 +255,49 @@ draws no DC current, its tail is switched on only while BOOST is high and RELEAS
 outside CHARGE its output is held at IN, so that the open gates see only the followers' offsets.
 In power-down its output is pulled to VSS and holds VA, VB and VO there through the gates.
 
-READY rises 282 clock cycles (8.69 ms) after EN is seen high. SETTLE was set from the slowest
-wake-up in the runs below, 8.19 ms at slow_cold over 8 mismatch samples. The figures are from
-the schematic, from ``signoff sim signoff/fusedlowpass.toml BENCH --corner CORNER`` on the
-commit that sets SETTLE to 202 cycles. The wake-up runs take the input at VCM through 100 kOhm
-unless the table gives an offset.
+READY rises 282 clock cycles (8.69 ms) after EN. The figures below are from the same
+``.ci/run`` as the characteristics, with the wake-up runs taking the input at VCM through
+100 kOhm unless the table gives an offset. SETTLE (202 cycles) was set while the bias chain
+was being repaired, from the slowest wake-up then, and now leaves at least 2.38 ms between the
+settled output and READY.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Wake-up, EN to OUT within 1 mV (ms)
-     - READY after EN (ms)
      - READY minus wake-up (ms)
    * - tt
-     - 7.15
-     - 8.69
-     - 1.54
+     - 5.22
+     - 3.47
    * - slow_cold
-     - 7.94
-     - 8.69
-     - 0.75
+     - 6.15
+     - 2.54
    * - fast_hot
-     - 6.42
-     - 8.69
-     - 2.27
+     - 4.55
+     - 4.14
    * - slow_hot
-     - 6.58
-     - 8.69
-     - 2.11
+     - 5.44
+     - 3.25
    * - fast_hot_wcs
-     - 7.14
-     - 8.69
-     - 1.55
-   * - slow_cold, 8 mismatch samples
-     - 7.87 to 8.19
-     - 8.69
-     - 0.50 to 0.82
-   * - fast_hot_wcs, 8 mismatch samples
-     - 6.95 to 7.31
-     - 8.69
-     - 1.38 to 1.73
-   * - slow_cold, input 20 mV below and above VCM
-     - 7.94 and 7.95
-     - 8.69
-     - 0.75 and 0.74
-   * - fast_hot_wcs, input 20 mV below and above VCM
-     - 7.11 and 7.17
-     - 8.69
-     - 1.58 and 1.52
+     - 5.05
+     - 3.64
+   * - slow_cold and fast_hot_wcs, 8 mismatch samples each
+     - 4.90 to 6.31
+     - 2.38 to 3.79
+   * - slow_cold and fast_hot_wcs, input 20 mV below and above VCM
+     - 4.97 to 6.26
+     - 2.43 to 3.72
 
-The wake-up holds over an input DC range of at least 100 mV either side of VCM. At
-fast_hot_wcs (wakeup_offset bench with ``--at input_offset=-0.1,-0.05,0.05,0.1``, schematic)
-it is 7.00, 7.07, 7.20 and 7.26 ms for the input 100 and 50 mV below and 50 and 100 mV above
-VCM. Wider offsets were not run. The precharge buffer's own offset is within 0.7 mV over 0.26
-to 0.56 V at its input (dc run of the buffer alone, fast_hot_wcs and slow_cold).
+The wake-up holds over an input DC range of at least 100 mV either side of VCM. With the
+wakeup_offset bench at ``--at input_offset=-0.1,-0.05,0.05,0.1`` on commit 90ebe62 (drawn
+cells extracted) it is 5.51, 5.27, 4.88 and 4.78 ms at fast_hot_wcs, and 6.61 and 5.65 ms at
+slow_cold for 100 mV below and above VCM. Wider offsets were not run. The precharge buffer's
+own offset is within 0.7 mV over 0.26 to 0.56 V at its input (dc run of the buffer alone,
+fast_hot_wcs and slow_cold, schematic).
 
-The precharge buffer's phase margin is 90.5 to 91.9 degrees at the five corners, near 4 kHz
-(stability bench). It costs nothing in the ON state: the active power at tt is 256.8 nW as
-before (power bench), and the power-down current at fast_hot is 2.46 nA with VDDD at 1.08 and
-1.32 V (powerdown bench). The whole macro after wake-up gives 0.013 dB at 20 Hz and 62.4 dB of
-rejection at 1 kHz at tt, and -0.044 dB and 49.4 dB at fast_hot_wcs (function bench).
+The precharge buffer costs nothing in the ON state, since its tail is open there, and
+its phase margin is at least 90.6 degrees (stability bench, same run).
 
 Notes for the ADC
 -----------------
@@ -289,3 +305,31 @@ Notes for the ADC
 The output noise in the table is band-limited to 250 Hz. The ADC's 1 pF sampling capacitor also
 holds the output follower's wideband noise, about n kT/C, near 70 uVrms by hand estimate and not simulated, which no row of the
 table includes. It is set by the sampling capacitor and must be budgeted by the ADC's designer.
+
+An ADC whose sampler resets its 1 pF to VSS before each acquisition is recharged by the output
+follower's current source alone, which carries about 40 nA, so it needs a minimum acquisition
+time. ``make sampler`` (benches/sampler.sp at tt, 1 kS/s with a 10 us reset, drawn cells
+extracted, commit 90ebe62) gives the error of the held sample against OUT just before the
+acquisition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Acquisition time (us)
+     - 5
+     - 10
+     - 20
+     - 50
+     - 100
+     - 200
+   * - Error at the sampling instant (mV)
+     - -165.3
+     - -101.2
+     - -10.7
+     - -0.060
+     - -0.048
+     - -0.043
+
+An acquisition of at least 50 us keeps the error under 0.1 mV. A sampler that does not reset
+its capacitor sees only the charge sharing with the previous sample, which this run does not
+cover.

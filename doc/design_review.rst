@@ -173,7 +173,11 @@ bench named, on the commit given in doc/corners.rst or in the README's results t
      - The wake-up budget still counted the core boost that had been removed, and at 80 Hz
        the off-VCM wake-up would reach 10 to 11 ms.
      - serious
-     - PRECHARGE_FIX
+     - A gated copy of IN (precharge_buffer, on only in CHARGE) drives VA and VO through the
+       precharge gates, so C1 starts at the input's own level and never at VCM, which the
+       front end follows. VB's gate stays open in CHARGE, so XC2 brings C2 to the core's own
+       offset, because the followers' offsets at fast_hot_wcs (13 mV from VO to VB) would
+       otherwise need 8 ms to recover. SETTLE is 202 cycles, so READY rises 8.69 ms after EN.
      - The wakeup row at five corners, wakeup_mismatch at slow_cold and fast_hot_wcs, and
        the wake-up with the input 20 mV above and below VCM.
    * - R19

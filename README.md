@@ -5,7 +5,7 @@ hard macro on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is a 1
 second-order Butterworth lowpass made of four PMOS source-coupled-pair followers in a
 subthreshold gm-C biquad, after "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold Lowpass Filter
 for EEG/ECG Recording" (sections II and III). It runs from 1.08 to 1.32 V over 0 to 70 C, takes
-257 nW at 1.2 V (schematic, see Results), and a SystemVerilog sequencer brings it from power-down to a settled
+259 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
 output within a few milliseconds.
 
 ## Block diagram
@@ -36,33 +36,45 @@ does not depend on where the input's DC sits.
 ## Results
 
 Every figure below was read from `build/signoff/fusedlowpass/spec/values.csv` of one run of
-`.ci/run` (`make check`) on a clean clone of commit 64df5a0, with an empty HOME. All of them
-are from the schematic, with no cell drawn at that commit. The corners are tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C) and slow_hot (ss, 1.08 V, 70 C).
+`.ci/run` (`make check`) on a clean clone of commit 90ebe62, with an empty HOME and no
+`../shared` beside the clone, so that run's lock check had nothing to compare (`signoff lock`
+passed in the work tree). scp_transconductor and bias_mirror were simulated extracted from
+their drawn layout (capacitance only), and every other block from its schematic, with the
+schematic capacitors. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives
+wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fast_hot_wcs (ff,
+1.08 V, 70 C, wcs).
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| -3 dB cutoff | 80 to 120 Hz | 97.95 Hz | 91.64 Hz (fast_hot) and 113.82 Hz (slow_hot) | met |
-| cutoff, 20 mismatch samples at slow_cold and at fast_hot | 80 to 120 Hz | | 90.32 to 94.68 Hz | met |
-| output noise, 0.5 to 250 Hz | at most 40 uVrms | 18.70 uVrms | 20.21 uVrms (slow_hot) | met |
-| THD at 70 mVrms, 20 Hz | at most 1 % | 0.33 % | 0.44 % (slow_cold) | met |
-| active analog power | at most 350 nW | 256.8 nW | (tt only) | met |
-| power-down VDDA current | at most 10 nA | | 2.39 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
-| wake-up, EN to OUT within 1 mV | at most 10 ms | 2.98 ms | 7.60 ms (fast_hot) | met |
-| wake-up, 8 mismatch samples at slow_cold | at most 10 ms | | 1.56 to 1.63 ms | met |
-| whole macro after wake-up, gain at 20 Hz | -0.5 to 0.5 dB | 0.013 dB | 0.035 dB (slow_cold) | met |
-| whole macro after wake-up, 20 Hz over 1 kHz | at least 34 dB | 61.2 dB | 50.1 dB (fast_hot) | met |
-| buffer phase margin, normal | at least 45 deg | 78.8 deg | 67.0 deg (slow_hot) | met |
-| buffer phase margin, boost while charging | at least 45 deg | 64.0 deg | 61.3 deg (slow_hot) | met |
-| buffer phase margin, boost after release | at least 45 deg | 88.1 deg | 85.3 deg (slow_hot) | met |
-| follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.956 (fast_hot, 1.32 V) | met |
-| supply rejection at 50 Hz, stretch | at least 40 dB | 9.83 dB | 9.68 dB (slow_hot) | missed, pending |
-| output offset, one sigma of 20 samples | reported | 0.39 mV | | measured |
+| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.54 Hz | 87.32 Hz (fast_hot_wcs) and 111.53 Hz (slow_hot) | met |
+| cutoff at the crossings (slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C) | 80 to 120 Hz | | 87.32 to 113.31 Hz | met |
+| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.96 Hz (fast_hot_wcs) to 113.13 Hz (slow_hot) | met |
+| output noise, 0.5 to 250 Hz | at most 40 uVrms | 21.66 uVrms | 23.47 uVrms (slow_hot) | met |
+| THD at 70 mVrms, 20 Hz | at most 1 % | 0.31 % | 0.48 % (slow_cold) | met |
+| THD at the crossings (fast_hot_wcs at 0 and 70 C) | at most 1 % | | 0.58 % (0 C) | met |
+| active analog power | at most 350 nW | 259.1 nW | (tt only) | met |
+| power-down VDDA current | at most 10 nA | | 2.46 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
+| wake-up, EN to OUT within 1 mV | at most 10 ms | 5.22 ms | 6.15 ms (slow_cold) | met |
+| wake-up, 8 mismatch samples at slow_cold and fast_hot_wcs | at most 10 ms | | 6.31 ms (slow_cold) | met |
+| wake-up, input 20 mV above and below VCM, slow_cold and fast_hot_wcs | at most 10 ms | | 6.26 ms (slow_cold, 20 mV below) | met |
+| READY minus wake-up, every wake-up run above | at least 0 ms | 3.47 ms | 2.38 ms (slow_cold, mismatch sample) | met |
+| whole macro after wake-up, gain at 20 Hz | -0.5 to 0.5 dB | 0.013 dB | 0.041 dB (slow_cold) | met |
+| whole macro after wake-up, 20 Hz over 1 kHz | at least 34 dB | 58.8 dB | 50.0 dB (fast_hot_wcs) | met |
+| mid-rail buffer phase margin, normal | at least 45 deg | 79.0 deg | 67.1 deg (slow_hot) | met |
+| mid-rail buffer phase margin, boost while charging | at least 45 deg | 88.2 deg | 85.4 deg (slow_hot) | met |
+| mid-rail buffer phase margin, boost after release | at least 45 deg | 88.1 deg | 85.4 deg (slow_hot) | met |
+| precharge buffer phase margin | at least 45 deg | 90.9 deg | 90.6 deg (fast_hot) | met |
+| follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.08 and 1.32 V) | met |
+| supply rejection at 50 Hz, stretch | at least 40 dB | 9.80 dB | 9.72 dB (slow_hot) | missed, pending |
+| output offset, one sigma of 20 samples | reported | 0.50 mV | | measured |
 | dynamic range, model agreement, sequencer bench and reset, flow | | | | no bench yet, pending |
 
 `signoff/pending` lists every open row with its reason. The offset row is the one-sigma
-spread of V(OUT) minus V(VCM) over the samples. Its mean in the same run is 267 mV, the output
-follower's Vsg, by which OUT sits above the core's output by design.
+spread of V(OUT) minus V(VCM) over the samples. Its mean is the output follower's Vsg, by
+which OUT sits above the core's output by design. The same run took 3492 s of ngspice analysis
+time in all, the longest bench being wakeup (21 runs, 1891 s), and the whole of `.ci/run`
+took about 10 minutes of wall time on 8 cores. `doc/corners.rst` keeps the cutoff's spread
+budget and the table of `make crossings`.
 
 ## Drawn cells
 
@@ -85,18 +97,19 @@ diode, copy, copy, diode, dummy, in one well with a well tie at each end, and a 
 below it on its own VSS port, which the bias tree wires to its ground.
 
 Each cell has a configuration of its own (`signoff/CELL.toml`) with one row on that block
-alone. The figures below are from `signoff run signoff/scp_transconductor.toml` and
-`signoff run signoff/bias_mirror.toml` on commit d47f829, on the extracted layout (capacitance
-only). Both runs end in `SIGNOFF PASS`, and in the first the swapped-gate fault
-(`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
+alone. The transconductance row is set from the cutoff budget: 115 to 142 nS puts the cutoff in
+88 to 108 Hz with the nominal capacitors, so 80 to 120 Hz still holds with them 10 % off either
+way. The figures below are from the same `.ci/run` on commit 90ebe62, on the extracted layout
+(capacitance only). Both cells end in `SIGNOFF PASS`, and in scp_transconductor the
+swapped-gate fault (`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
 
 | Cell | Size | Wiring | DRC, LVS | Own row and limit | tt | slow_cold | fast_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| scp_transconductor | 94.88 x 120.13 um, 11398 um2 | 706.9 fF | no violation, 36 devices and 6 ports match | transconductance (scp_gm bench), 100 to 170 nS | 132.0 nS | 132.0 nS | 128.9 nS |
+| scp_transconductor | 94.88 x 120.13 um, 11398 um2 | 706.9 fF | no violation, 36 devices and 6 ports match | transconductance (scp_gm bench), 115 to 142 nS | 132.0 nS | 132.0 nS | 128.9 nS |
 | bias_mirror | 24.26 x 25.63 um, 622 um2 | 29.9 fF | no violation, 4 devices and 4 ports match | copy ratio (mirror_ratio bench), 0.97 to 1.03 | 0.9991 | 0.9995 | 0.9981 |
 
 `make rules` measures LU.b and the wide-metal spacing on both cells with
-`layout/rule_check.py`. On the same commit the farthest N+ diffusion outside a well lies
+`layout/rule_check.py`. In the same run the farthest N+ diffusion outside a well lies
 14.30 um from a substrate tie in scp_transconductor (bias_mirror has none), and neither cell
 has a wide-metal spacing violation. `make cell-plots` redraws `doc/plots/scp_transconductor.png`
 and `doc/plots/bias_mirror.png`.

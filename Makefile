@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build test signoff check typical tolerance plots crossings sampler clean
+.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler clean
 
 all: build
 
@@ -19,7 +19,7 @@ $(VENV)/.installed:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy klayout
 	touch $@
 
-build: setup build/rtl/wake_sequencer_cosim.vvp
+build: setup layout build/rtl/wake_sequencer_cosim.vvp
 
 build/rtl/wake_sequencer_cosim.vvp: rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
 	mkdir -p build/rtl
@@ -69,9 +69,7 @@ sampler: build
 	signoff sim records/records.toml sampler --corner tt --samples 0 --out build/sampler
 
 # the drawn cells in build/gds, from the kit's PCells
-.PHONY: layout rules cell-plots
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-build: layout
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_core.py

@@ -48,10 +48,16 @@ typical: build
 tolerance: build
 	$(PYTHON) tools/tolerance_study.py
 
-# the datasheet's curves in doc/plots, from the ac and wakeup benches at tt
+# the datasheet's curves in doc/plots: ac and noise at the five corners, the wake-up at tt and
+# the cutoff against IBIAS at tt
+IBIAS_SCALES := 0.5,0.7,1,1.4,2,2.5
 plots: build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim $(CONFIG) ac wakeup --corner tt --samples 0 --out build/plots
+	signoff sim $(CONFIG) ac noise --corner tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs --samples 0 --out build/plots/corners
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out build/plots/wakeup
+	@# The cutoff rows miss on purpose away from 10 nA, so this status is not taken; the plot
+	@# script fails on any run that printed no cutoff.
+	-signoff sim records/records.toml ac --corner tt --samples 0 --at ibias_scale=$(IBIAS_SCALES) --out build/plots/ibias
 	$(PYTHON) tools/plot_datasheet.py
 
 # each block's shortest bench once at the crossings of supply, temperature, process and

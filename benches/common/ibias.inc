@@ -1,7 +1,9 @@
 * IBIAS: a PTAT reference current copied by a kit NMOS mirror that sinks it from the pin
 * The reference runs from its own supply so that it is not counted in VDDA.
+* ibias_scale moves the whole PTAT line, for the cutoff against IBIAS.
+.param ibias_scale=1
 VREFSUP REFSUP 0 1.2
-BREF REFSUP NBREF I={10n*(temper+273.15)/300.15}
+BREF REFSUP NBREF I={ibias_scale*10n*(temper+273.15)/300.15}
 
 * cascoded mirror of single devices
 * Every device has W/L 1/50 and sits at Vgs near 0.13 V at ff and 70 C, just over 4 UT,

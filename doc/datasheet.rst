@@ -2,9 +2,44 @@ fusedlowpass datasheet
 ======================
 
 fusedlowpass is a second-order Butterworth lowpass with a 98 Hz cutoff for the ECG/EEG channel
-of a wearable sensor. It takes the front-end amplifier's output, referred to the VCM pin it
-provides, and drives the 1 pF sampling capacitor of the ADC. A wake-up sequencer on the digital
-supply switches it on and off.
+of a wearable sensor, built as a power-gated analog hard macro on IHP SG13G2. It takes the
+front-end amplifier's output, referred to the VCM pin that it provides, and drives the 1 pF
+sampling capacitor of the ADC. It draws about 260 nW from a 1.08 to 1.32 V supply, and a
+wake-up sequencer on the digital supply brings it from power-down to a settled output in under
+7 ms.
+
+Design
+------
+
+The filter is the subthreshold gm-C biquad of "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold
+Lowpass Filter for EEG/ECG Recording" (sections II and III). Each of its four transconductors is
+a quad of PMOS devices on one tail, two source-coupled pairs with one gate of each on the
+transconductor's own output, so each acts as a follower whose output current is
+Gm V_L tanh((V_P - V_O) / V_L). NMOS mirrors copy each pair's free drain into the output, so the
+tail's current and noise cancel there. XIN drives VA from IN, XOUT drives VO from VA, and C1
+(295 pF) hangs from VO to ground. XREP and XC2 copy VO onto VB, and C2 (148 pF) hangs from VA to
+VB, so no transconductor carries the currents of both capacitors. With C1 = 2 C2 the biquad has
+w0 = Gm / sqrt(C1 C2) and Q = 0.707.
+
+Every current comes from the IBIAS pin, a PTAT current that the chip's reference sinks from a
+PMOS diode in the bias tree. Each tail is four copies of the same 2 um by 20 um PMOS unit as the
+diode, so the cutoff follows IBIAS and holds over temperature. A two-stage Miller buffer sets VCM
+at VDDA/3, a PMOS source follower drives OUT, and the switch bank gates every branch
+off in power-down. The quad and the bias mirror are drawn common-centroid and simulated from
+their extracted layout.
+
+.. code-block:: text
+
+    VDDA ──► switch_bank ──► VDDG (gated rail) ─┬──────────────┬──────────────┬─────────────────┐
+             header, level shifters,            │              │              │                 │
+             precharge gates, clamps            ▼              ▼              ▼                 ▼
+                ▲  BIAS_ON RELEASE BOOST    bias_tree ──► biquad_core ──► output_follower ──► OUT (1 pF)
+                │                           IBIAS pin     4 x scp_transconductor
+    EN, CLK ► wake_sequencer (VDDD)                       C1 = 295 pF, C2 = 148 pF
+                └──► READY                                  ▲ precharge of VA, VO (CHARGE only)
+                                           precharge_buffer ┘◄── IN (gated copy, no DC current)
+                                             midrail_buffer ───► VCM (VDDA/3)
+    IN (from VCM through 100 kOhm) ──► biquad_core
 
 Pins
 ----
@@ -27,11 +62,11 @@ Pins
        from a PMOS diode inside the macro; the pin sits about two Vsg below VDDA
    * - IN
      - input
-     - filter input, DC within 100 mV of VCM (see Wake-up), from a source of up to 100 kOhm
+     - filter input, DC within 100 mV of VCM, from a source of up to 100 kOhm
    * - OUT
      - output
-     - filter output for a 1 pF sampling capacitor, one PMOS Vsg (267 mV mean at tt in the run below) above the
-       core output
+     - filter output for a 1 pF sampling capacitor, one PMOS Vsg (267 mV at tt) above the
+       core's output
    * - VCM
      - output
      - mid-rail reference, VDDA/3, for the front end; no DC load
@@ -40,9 +75,7 @@ Pins
      - controls from the sequencer at VDDD levels, all low in power-down
 
 The sequencer has CLK (32.768 kHz), RST_N, EN and READY on VDDD, which may lie anywhere in 1.08
-to 1.32 V independently of VDDA. EN is synchronised in two flops. EN must be low whenever VDDA
-is off, because the sequencer cannot see VDDA, and a supply that returns with EN high finds the
-core without its precharge.
+to 1.32 V independently of VDDA. EN is synchronised in two flops.
 
 Operation
 ---------
@@ -96,154 +129,86 @@ Operation
      - until EN falls
      - normal operation
 
-Characteristics
+EN low returns the sequencer to OFF on the next clock edge from any state, and reset lands in
+OFF. READY rises 282 cycles (8.69 ms) after EN is first seen high.
+
+Interface rules
 ---------------
 
-The figures come from one run of ``.ci/run`` on a clean clone of commit 90ebe62. The two drawn
-cells, scp_transconductor and bias_mirror, are simulated extracted from their layout
-(capacitance only) with the schematic capacitors, and every other block from its schematic.
-Typical is tt at 1.2 V and 27 C. Minimum and maximum are taken over tt, slow_cold (ss, 1.08 V,
-0 C, passives wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and
-fast_hot_wcs (ff, 1.08 V, 70 C, wcs), and over the mismatch samples where the table says so.
-The bench drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
+* EN must be low whenever VDDA is off. The sequencer runs on VDDD and cannot see VDDA, so a
+  supply that returns with EN high finds the core without its precharge, and the output then
+  needs more than 10 ms to settle.
+* The output is valid once READY is high. READY comes at least 2.38 ms after the output has
+  settled within 1 mV in every wake-up run of the sign-off (table below).
+* The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
+  and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
+  ``--at input_offset=-0.1,-0.05,0.05,0.1`` on commit 90ebe62 (drawn cells extracted) the
+  wake-up is 5.51, 5.27, 4.88 and 4.78 ms at fast_hot_wcs, and 6.61 and 5.65 ms at slow_cold
+  for 100 mV below and above VCM. Wider offsets were not run.
+* OUT sits one PMOS Vsg above the core's output, so the ADC should take VCM plus that shift as
+  its reference, or be calibrated. The shift's spread over mismatch is in the table.
+* An ADC whose sampler resets its 1 pF to VSS before each acquisition needs an acquisition time
+  of at least 50 us (see Notes for the ADC).
+* The ADC's 1 pF samples the follower's wideband noise as well as the filter's band. The noise
+  bench integrates the output noise up to 100 MHz, past the follower's pole, which gives the
+  noise that the held charge carries (about 99 uVrms at tt, from .noise of the static ON state;
+  ngspice has no periodic noise analysis, so this is an estimate).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 10 10 10 30
+Electrical characteristics
+--------------------------
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit and condition
-   * - -3 dB cutoff
-     - 87.3
-     - 100.5
-     - 111.5
-     - Hz
-     - 80 to 120, ac bench
-   * - -3 dB cutoff, slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C
-     - 87.3
-     -
-     - 113.3
-     - Hz
-     - 80 to 120
-   * - -3 dB cutoff, 20 mismatch samples at each corner but tt
-     - 86.0
-     -
-     - 113.1
-     - Hz
-     - 80 to 120
-   * - Highest gain from 1 to 10 kHz
-     -
-     - -44.6
-     - -43.3
-     - dB
-     - ac bench, near 1.9 kHz
-   * - Gain at 20 Hz after wake-up
-     - -0.031
-     - 0.013
-     - 0.041
-     - dB
-     - -0.5 to 0.5, function bench with the sequencer
-   * - 20 Hz gain over 1 kHz gain after wake-up
-     - 50.0
-     - 58.8
-     -
-     - dB
-     - at least 34, function bench
-   * - Output noise, 0.5 to 250 Hz
-     - 20.7
-     - 21.7
-     - 23.5
-     - uVrms
-     - at most 40, noise bench
-   * - THD at 70 mVrms, 20 Hz
-     - 0.17
-     - 0.31
-     - 0.48
-     - %
-     - at most 1, thd bench, steady state
-   * - THD at 70 mVrms, 20 Hz, fast_hot_wcs at 0 C
-     -
-     -
-     - 0.58
-     - %
-     - at most 1
-   * - Active VDDA power
-     -
-     - 259.1
-     -
-     - nW
-     - at most 350, tt only
-   * - Power-down VDDA current
-     -
-     -
-     - 2.46
-     - nA
-     - at most 10, fast_hot with VDDD at 1.08 and 1.32 V
-   * - Mid-rail buffer phase margin, normal, charging and after release
-     - 67.1
-     -
-     -
-     - deg
-     - at least 45, stability bench, VCM bare and with 5 pF
-   * - Precharge buffer phase margin
-     - 90.6
-     -
-     -
-     - deg
-     - at least 45, stability bench
-   * - Supply rejection at 50 Hz, VDDA to OUT
-     - 9.72
-     - 9.80
-     - 10.00
-     - dB
-     - stretch goal of 40, not met
-   * - Supply rejection at 50 Hz, VDDA to OUT against VCM
-     - 11.1
-     - 12.2
-     - 13.1
-     - dB
-     - psrr bench, no limit
-   * - Output offset, V(OUT) minus V(VCM), one sigma
-     -
-     - 0.50
-     -
-     - mV
-     - 20 samples at tt, untrimmed, about a mean of 267 mV
-   * - VCM
-     -
-     - 0.400
-     -
-     - V
-     - VDDA/3, power bench
+The tables below are written by ``tools/datasheet_tables.py`` from the sign-off run that its
+first line names. The view "extracted" means the two drawn cells, scp_transconductor and
+bias_mirror, were simulated from their extracted layout (capacitance only) with the schematic
+capacitors, and every other block from its schematic. The view "model" is the Verilog-A model
+whose parameters the model bench fits from block runs at the same corner (see the model's own
+document). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs),
+fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fast_hot_wcs (ff, 1.08 V,
+70 C, wcs). The bench drives IN from VCM through 100 kOhm and loads OUT with 1 pF. A "--" marks
+a bench that does not run at that corner.
 
-The mean output offset is the output follower's Vsg. The ADC should therefore take VCM plus
-that shift as its reference, or be calibrated. The supply rejection is low because VCM is
-VDDA/3 and the input is referred to VCM, so a third of any VDDA ripple reaches the output.
-Taking OUT against VCM does not help much. IN carries the ripple through the filter, which
-at 50 Hz shifts its phase by about 45 degrees, so OUT and VCM no longer move together.
+.. include:: characteristics.rst
 
-The noise bench's post script splits the output noise power by block and device kind. At tt
-(same run) the shares are 31 % for the core's PMOS pairs, 12 % for its NMOS mirror stacks,
-28 % for the bias tree (mostly the PMOS diodes on VTAIL and VPFIX), 20 % for the mid-rail
-buffer (11 % from its resistor divider), 4 % for the output follower and 5 % for the bench's
-IBIAS mirror. Flicker noise makes up 32 % of the total.
+The supply rejection is low because VCM is VDDA/3 and the input is referred to VCM, so a third of
+any VDDA ripple reaches the output. Taking OUT against VCM helps little, because IN carries the
+ripple through the filter, which at 50 Hz shifts its phase by about 45 degrees, so OUT and VCM no
+longer move together. The 40 dB stretch goal is not met.
+
+The noise bench's post script splits the output noise power by block and device kind. At tt the
+core's PMOS pairs give about 31 %, its NMOS mirror stacks 12 %, the bias tree 28 % (mostly the
+PMOS diodes on VTAIL and VPFIX), the mid-rail buffer 20 % (11 % from its resistor divider), the
+output follower 4 % and the bench's IBIAS mirror 5 %. Flicker noise makes up 32 % of the total.
+
+Curves
+------
 
 .. figure:: plots/frequency_response.png
 
-   Frequency response at tt, drawn cells extracted (ac bench, drawn by ``make plots`` on commit 90ebe62)
+   Frequency response at the five corners (ac bench, drawn cells extracted, ``make plots``)
 
-Above the notch near 1 kHz the stop band rises to its highest gain near 1.9 kHz, -44.6 dB at tt
-and -43.3 dB at fast_hot (ac bench, same run as the table), and stays below it up to 10 kHz. The gate capacitance of the pair devices feeds the input forward to the output
-there, and near 1 kHz that path cancels the biquad's own response, which gives the notch. A
-channel that needs more attenuation above 2 kHz must add a pole ahead of the ADC.
+Above the notch near 1 kHz the stop band rises to its highest gain near 1.9 kHz and stays below
+it up to 10 kHz (the table gives that gain at each corner). The gate capacitance of the pair
+devices feeds the input forward to the output there, and near 1 kHz that path cancels the
+biquad's own response, which gives the notch. A channel that needs more attenuation above 2 kHz
+must add a pole ahead of the ADC.
+
+.. figure:: plots/noise_spectrum.png
+
+   Output noise density at the five corners (noise bench, drawn cells extracted, ``make plots``)
+
+.. figure:: plots/cutoff_ibias.png
+
+   -3 dB cutoff against IBIAS at tt (ac bench with ``ibias_scale`` swept, ``make plots``)
+
+The cutoff follows IBIAS: 54.5, 73.7, 100.5, 133.3, 177.7 and 211.4 Hz for 5, 7, 10, 14, 20
+and 25 nA at 27 C (``make plots`` on commit 97a59a6, drawn cells extracted, tt). It grows a
+little slower than the current above 10 nA, as the pairs leave weak inversion. Only 10 nA is
+signed off.
 
 .. figure:: plots/wakeup.png
 
-   Wake-up from power-down at tt, drawn cells extracted (wakeup bench, drawn by ``make plots`` on commit 90ebe62)
+   Wake-up from power-down at tt (wakeup bench with the sequencer, drawn cells extracted,
+   ``make plots``)
 
 Wake-up
 -------
@@ -253,58 +218,38 @@ VO through the precharge gates, so C1 starts at the input's own level rather tha
 gate stays open, and XC2 brings C2 to the core's own offset from VO. The buffer's gate on IN
 draws no DC current, its tail is switched on only while BOOST is high and RELEASE is low, and
 outside CHARGE its output is held at IN, so that the open gates see only the followers' offsets.
-In power-down its output is pulled to VSS and holds VA, VB and VO there through the gates.
+In power-down its output is pulled to VSS and holds VA, VB and VO there through the gates. The
+buffer costs nothing in the ON state, since its tail is open there. Its own offset is within
+0.7 mV over 0.26 to 0.56 V at its input (dc run of the buffer alone, fast_hot_wcs and slow_cold,
+schematic).
 
-READY rises 282 clock cycles (8.69 ms) after EN. The figures below are from the same
-``.ci/run`` as the characteristics, with the wake-up runs taking the input at VCM through
-100 kOhm unless the table gives an offset. SETTLE (202 cycles) was set while the bias chain
-was being repaired, from the slowest wake-up then, and now leaves at least 2.38 ms between the
-settled output and READY.
+SETTLE (202 cycles) was set from the slowest wake-up seen while the bias chain was being
+repaired. The characteristics give the wake-up and READY's lead at each corner, over mismatch
+and with the input off VCM.
+
+Area
+----
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Wake-up, EN to OUT within 1 mV (ms)
-     - READY minus wake-up (ms)
-   * - tt
-     - 5.22
-     - 3.47
-   * - slow_cold
-     - 6.15
-     - 2.54
-   * - fast_hot
-     - 4.55
-     - 4.14
-   * - slow_hot
-     - 5.44
-     - 3.25
-   * - fast_hot_wcs
-     - 5.05
-     - 3.64
-   * - slow_cold and fast_hot_wcs, 8 mismatch samples each
-     - 4.90 to 6.31
-     - 2.38 to 3.79
-   * - slow_cold and fast_hot_wcs, input 20 mV below and above VCM
-     - 4.97 to 6.26
-     - 2.43 to 3.72
+   * - Part
+     - Count
+     - Area (um2)
+   * - scp_transconductor, drawn, 94.88 um by 120.13 um
+     - 4
+     - 45592
+   * - bias_mirror, drawn, 24.26 um by 25.63 um
+     - 1
+     - 622
+   * - cap_cmim plates of 128.1 um by 128.1 um (C1 twelve, C2 six)
+     - 18
+     - 295374
 
-The wake-up holds over an input DC range of at least 100 mV either side of VCM. With the
-wakeup_offset bench at ``--at input_offset=-0.1,-0.05,0.05,0.1`` on commit 90ebe62 (drawn
-cells extracted) it is 5.51, 5.27, 4.88 and 4.78 ms at fast_hot_wcs, and 6.61 and 5.65 ms at
-slow_cold for 100 mV below and above VCM. Wider offsets were not run. The precharge buffer's
-own offset is within 0.7 mV over 0.26 to 0.56 V at its input (dc run of the buffer alone,
-fast_hot_wcs and slow_cold, schematic).
-
-The precharge buffer costs nothing in the ON state, since its tail is open there, and
-its phase margin is at least 90.6 degrees (stability bench, same run).
+The capacitors take nearly nine tenths of the drawn area. The other blocks are not drawn yet.
 
 Notes for the ADC
 -----------------
-
-The output noise in the table is band-limited to 250 Hz. The ADC's 1 pF sampling capacitor also
-holds the output follower's wideband noise, about n kT/C, near 70 uVrms by hand estimate and not simulated, which no row of the
-table includes. It is set by the sampling capacitor and must be budgeted by the ADC's designer.
 
 An ADC whose sampler resets its 1 pF to VSS before each acquisition is recharged by the output
 follower's current source alone, which carries about 40 nA, so it needs a minimum acquisition

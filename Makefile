@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler clean
+.PHONY: all setup build layout rules cell-plots test signoff check typical logic tolerance plots crossings sampler clean
 
 all: build
 
@@ -43,6 +43,10 @@ check: test rules signoff
 # the whole macro at the typical corner, one bench after the other
 typical: build
 	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# the sequencer's bench and reset test, as the logic bench of the configuration runs them
+logic:
+	$(SYSTEM_PYTHON) benches/logic/run.py --work build/logic
 
 # abstol study of the main benches at tt; its table is kept in doc/tolerance.rst
 tolerance: build

@@ -1,4 +1,7 @@
-"""Analysis time of each bench in a sign-off run, read from the ngspice logs that it left."""
+"""Analysis time of each bench in a sign-off run, read from the ngspice logs that it left.
+
+A command bench leaves command.log in place of run.log and prints its time in ngspice's form.
+"""
 
 import pathlib
 import re
@@ -8,7 +11,12 @@ TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 
 def main(root):
-    runs = sorted(pathlib.Path(root).glob("spec/*/*/run.log"))
+    runs = []
+    for folder in sorted(pathlib.Path(root).glob("spec/*/*/")):
+        for name in ("run.log", "command.log"):
+            if (folder / name).is_file():
+                runs.append(folder / name)
+                break
     if not runs:
         print(f"Error: no ngspice logs under {root}")
         return 1

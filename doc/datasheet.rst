@@ -96,6 +96,24 @@ Operation
      - until EN falls
      - normal operation
 
+Sequencer interface
+-------------------
+
+EN may change at any time. The sequence starts on the third rising edge of CLK after EN rises
+(61 to 92 us), and every control is low from the third rising edge after EN falls, whatever
+the state. A pulse on EN shorter than a clock period is either missed or seen at one edge, and
+in that case BIAS_ON and BOOST are high for one period while RELEASE and READY stay low. EN low
+at a rising edge during a wake-up returns the sequencer to OFF, and the next rise starts the
+sequence again with its full dwells. RST_N clears every output at once, whatever EN and CLK
+are doing, and a release with EN high starts the sequence as an EN rise would.
+
+The sequencer acts only on clock edges. With CLK stopped the outputs hold, and EN low is seen
+only once the clock runs again, so CLK must keep running until every control is low.
+
+The logic bench (``make logic``) checks each of these rules on the RTL and on a netlist of the
+kit's standard cells made by Yosys, around a model of the macro that settles within 1 mV as
+late as the slowest wake-up of the table under Wake-up (6.31 ms).
+
 Characteristics
 ---------------
 

@@ -67,7 +67,11 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 | follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.08 and 1.32 V) | met |
 | supply rejection at 50 Hz, stretch | at least 40 dB | 9.80 dB | 9.72 dB (slow_hot) | missed, pending |
 | output offset, one sigma of 20 samples | reported | 0.50 mV | | measured |
-| dynamic range, model agreement, sequencer bench and reset, flow | | | | no bench yet, pending |
+| dynamic range, model agreement, flow | | | | no bench yet, pending |
+
+The sequencer's bench and reset test came after that run. `signoff sim signoff/fusedlowpass.toml
+logic` on commit 66d30fd gives no failed check and no unknown output, both on the RTL and on a
+netlist of the kit's standard cells, in 3.9 s of CPU time (logic simulation, no corner).
 
 `signoff/pending` lists every open row with its reason. The offset row is the one-sigma
 spread of V(OUT) minus V(VCM) over the samples. Its mean is the output follower's Vsg, by
@@ -125,6 +129,7 @@ On a fresh machine of this kind (the tools listed below and the IHP kit in `$PDK
 | `make layout` | draws scp_transconductor and bias_mirror into `build/gds/` (part of every build) |
 | `make rules` | measures LU.b and the wide-metal spacing of both drawn cells |
 | `make crossings` | runs each block's shortest bench once at the crossings of `records/records.toml`, outside CI (table in `doc/corners.rst`) |
+| `make logic` | runs the sequencer's self-checking bench and reset test in Icarus, on the RTL and on a netlist that Yosys makes from it with the kit's standard cells |
 | `make sampler` | records the error of a resetting 1 pF sampler against its acquisition time, outside CI (figures in the datasheet) |
 
 Every target first makes a virtual environment in `build/venv` from the system's `python3` and
@@ -136,7 +141,7 @@ the locked limits in `signoff/fusedlowpass.limits.toml`. Only a run whose last l
 `SIGNOFF PASS` is signed off. Until then a run ends with `SIGNOFF OPEN`, and
 `signoff/pending` lists every row, cell and fault that is still open, with its reason.
 
-The project also uses ngspice 45, Icarus Verilog and NumPy. `make plots` redraws the
+The project also uses ngspice 45, Icarus Verilog 13, Yosys with its built-in `read_slang` and NumPy. `make plots` redraws the
 datasheet's curves in `doc/plots/` from the ac and wakeup benches at tt, and installs
 Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/tolerance.rst`.
 
@@ -147,7 +152,7 @@ Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/
 | `cells/` | one SPICE subcircuit per file: the leaves scp_transconductor, bias_mirror, midrail_buffer, precharge_buffer, output_follower and switch_bank, and the parents bias_tree, biquad_core and fusedlowpass |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
 | `layout/` | the layout script of the drawn cells, the LU.b and wide-metal spacing script, and the cell plots |
-| `benches/` | ngspice testbenches, one per bench of `signoff/fusedlowpass.toml`, and shared sources in `benches/common/` |
+| `benches/` | ngspice testbenches, one per bench of `signoff/fusedlowpass.toml`, shared sources in `benches/common/`, and the sequencer's testbenches and their script in `benches/logic/` |
 | `python/fusedlowpass_measure/` | THD, settling, tone-gain and noise-share measurements that the benches run as post scripts |
 | `tests/` | unit tests (`tests/python/`), their input files (`tests/cases/`) and the planted fault (`tests/faults/`) |
 | `tools/` | the abstol study, the analysis-time table of CI and the datasheet's plots |

@@ -293,8 +293,8 @@ module sequencer_tb;
             end
         end
 
-        // EN held high through a reset taken in CHARGE, SETTLE and ON
-        for (int state_index = 0; state_index < 4; state_index += 2) begin
+        // EN held high through a reset taken in each state
+        for (int state_index = 0; state_index < 4; state_index++) begin
             string label;
             label = $sformatf("reset in %s with EN high", name_of(awake_state(state_index)));
             raise_enable();

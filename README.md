@@ -70,8 +70,8 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 | dynamic range, model agreement, flow | | | | no bench yet, pending |
 
 The sequencer's bench and reset test came after that run. `signoff sim signoff/fusedlowpass.toml
-logic` on commit 66d30fd gives no failed check and no unknown output, both on the RTL and on a
-netlist of the kit's standard cells, in 3.9 s of CPU time (logic simulation, no corner).
+logic` on commit e172e37 gives no failed check and no unknown output, both on the RTL and on a
+netlist of the kit's standard cells, in 4.7 s of CPU time (logic simulation, no corner).
 
 `signoff/pending` lists every open row with its reason. The offset row is the one-sigma
 spread of V(OUT) minus V(VCM) over the samples. Its mean is the output follower's Vsg, by

@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler clean
+.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler flow clean
 
 all: build
 
@@ -67,6 +67,10 @@ crossings: build
 # its 1 pF to VSS before each sample; the datasheet keeps the figures
 sampler: build
 	signoff sim records/records.toml sampler --corner tt --samples 0 --out build/sampler
+
+# the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+flow:
+	$(SYSTEM_PYTHON) flow/run_flow.py --out build/flow
 
 # the drawn cells in build/gds, from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,4 +1,4 @@
-"""Analysis time of each bench in a sign-off run, read from the ngspice logs that it left."""
+"""Analysis time of each bench in a sign-off run, read from the logs that it left."""
 
 import pathlib
 import re
@@ -8,9 +8,15 @@ TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 
 def main(root):
-    runs = sorted(pathlib.Path(root).glob("spec/*/*/run.log"))
+    # A deck's run leaves run.log, and a command bench's leaves command.log.
+    runs = []
+    for folder in sorted(pathlib.Path(root).glob("spec/*/*/")):
+        for name in ("run.log", "command.log"):
+            if (folder / name).is_file():
+                runs.append(folder / name)
+                break
     if not runs:
-        print(f"Error: no ngspice logs under {root}")
+        print(f"Error: no bench logs under {root}")
         return 1
     table = {}
     for log in runs:

@@ -95,13 +95,8 @@ def flow(work, flow_home):
     return results
 
 
-def route_violations(work):
-    """Violations of the final detailed route and of its antenna check."""
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    log = read(logs / "5_2_route.log")
-    report = read(reports / "5_route_drc.rpt")
-
+def count_route_violations(log, report):
+    """Violations of the final detailed route and of its antenna check, from the router's log and report."""
     # The report of the last iteration lists each violation, and the log's last
     # count must agree with it.
     listed = len(ROUTER_ENTRY.findall(report))
@@ -114,10 +109,33 @@ def route_violations(work):
     return listed + antenna
 
 
+def route_violations(work):
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    return count_route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
+
+
+def corner_slack(text, corner):
+    """(setup, hold) in ns from one OpenSTA session's log."""
+    found = SUMMARY.findall(text)
+    if len(found) != 1 or found[0][0] != corner:
+        raise FlowError(f"no single summary for the {corner} corner")
+    if re.search(r"^(Error|Warning)", text, re.M):
+        raise FlowError(f"OpenSTA warned or failed at the {corner} corner")
+    _, setup, hold, electrical = found[0]
+    # OpenSTA gives an enormous slack where no path is constrained.
+    if max(abs(float(setup)), abs(float(hold))) > 1e6:
+        raise FlowError(f"no constrained path at the {corner} corner")
+    if int(electrical):
+        raise FlowError(f"{electrical} slew, capacitance or fanout violations at the {corner} corner")
+    print(f"{corner}: setup slack {float(setup):.4f} ns, hold slack {float(hold):.4f} ns")
+    return float(setup), float(hold)
+
+
 def timing(results, out, flow_home):
     """Worst setup and hold slack, one corner per OpenSTA session."""
     sta = tool("sta")
-    worst = {}
+    slacks = {}
     for corner, liberty in LIBERTY.items():
         env = dict(os.environ)
         env.update({
@@ -131,18 +149,18 @@ def timing(results, out, flow_home):
         log = out / f"timing_{corner}.log"
         run([sta, "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
             log, TIMING_MINUTES, cwd=out, env=env)
-        text = read(log)
-        found = SUMMARY.findall(text)
-        if len(found) != 1 or found[0][0] != corner:
-            raise FlowError(f"no summary for the {corner} corner in {log}")
-        if re.search(r"^(Error|Warning)", text, re.M):
-            raise FlowError(f"OpenSTA warned or failed at the {corner} corner (log {log})")
-        _, setup, hold, electrical = found[0]
-        if int(electrical):
-            raise FlowError(f"{electrical} slew, capacitance or fanout violations at the {corner} corner")
-        print(f"{corner}: setup slack {float(setup):.4f} ns, hold slack {float(hold):.4f} ns")
-        worst[corner] = (float(setup), float(hold))
-    return min(s for s, _ in worst.values()), min(h for _, h in worst.values())
+        try:
+            slacks[corner] = corner_slack(read(log), corner)
+        except FlowError as error:
+            raise FlowError(f"{error} (log {log})")
+    return worst_of(slacks)
+
+
+def worst_of(slacks):
+    """Least setup and least hold slack over {corner: (setup, hold)}."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
 
 
 def main():

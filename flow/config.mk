@@ -25,11 +25,20 @@ export MAKE_TRACKS = $(DESIGN_DIR)/tracks.tcl
 # The kit's Liberty limits fanout to 8, and the tree's leaves are held to it too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# The tree is built without the wider-spacing rule on its root nets. With it, CLK
+# met the supply's via stack beside its pin and held the detailed router on one
+# spacing violation for about 170 s. CTS_ARGS replaces the whole argument list.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -apply_ndr none
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
 # Routing
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
-# The decap cells are left out of the fill to keep the routed layout clean.
+# The decap cells are left out of the fill to keep the routed layout clean, and
+# the fill goes in before detailed routing so that the router's report covers it.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/fill.tcl

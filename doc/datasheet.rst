@@ -299,6 +299,54 @@ fast_hot_wcs and slow_cold, schematic).
 The precharge buffer costs nothing in the ON state, since its tail is open there, and
 its phase margin is at least 90.6 degrees (stability bench, same run).
 
+Sequencer implementation
+------------------------
+
+The wake-up sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform ihp-sg13g2), which repairs it at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) standard-cell corners. ``make flow`` runs it, and the flow bench of
+the sign-off configuration runs the same script. OpenSTA then times the routed netlist at each
+corner alone, with a 5 % derate (late 1.05, early 0.95) and the parasitics that the flow
+extracts from the routed layout with OpenRCX. The kit has nominal extraction rules only, so
+both corners use the same parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+   * - CLK
+     - 32.768 kHz clock, uncertainty 0.2 ns for setup and 0.05 ns for hold
+   * - RST_N
+     - asserted at any time, released 0 to 20 ns after the clock edge, so recovery and removal are timed
+   * - EN
+     - asynchronous, at most 10 ns to the synchroniser's first flop, no hold check
+   * - BIAS_ON, RELEASE, BOOST, READY
+     - 5 ns output delay for the level shifters and buffers on VDDA, 10 fF load
+
+The figures below come from ``make flow`` on commit 1223b24, on the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells, fill left out
+     - 104, of which 14 flip-flops and 3 clock buffers
+   * - cell area
+     - 1544 um2 (33 % of the core)
+   * - die
+     - 104.56 um x 104.56 um
+   * - routing violations (detailed router and antenna check)
+     - 0
+   * - worst setup slack
+     - 9.39 ns at slow, on EN's 10 ns bound (clocked paths keep about 30.5 us)
+   * - worst hold slack
+     - 0.134 ns at fast, on the BOOST output
+
+The script took 84 s of CPU time on two threads. The routed layout has not been through the
+kit's DRC deck, and no LVS was run, because the flow's own LVS target fails as installed.
+
 Notes for the ADC
 -----------------
 

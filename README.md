@@ -67,9 +67,12 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 | follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.08 and 1.32 V) | met |
 | supply rejection at 50 Hz, stretch | at least 40 dB | 9.80 dB | 9.72 dB (slow_hot) | missed, pending |
 | output offset, one sigma of 20 samples | reported | 0.50 mV | | measured |
-| dynamic range, model agreement, sequencer bench and reset, flow | | | | no bench yet, pending |
+| dynamic range, model agreement, sequencer bench and reset | | | | no bench yet, pending |
 
-`signoff/pending` lists every open row with its reason. The offset row is the one-sigma
+The sequencer's flow rows (no routing violation, setup and hold slack at least 0 at the slow
+and fast corners) were not part of that run. They are met in a later `make flow`, whose figures
+are in the datasheet's section on the sequencer's implementation. `signoff/pending` lists every
+open row with its reason. The offset row is the one-sigma
 spread of V(OUT) minus V(VCM) over the samples. Its mean is the output follower's Vsg, by
 which OUT sits above the core's output by design. The same run took 3492 s of ngspice analysis
 time in all, the longest bench being wakeup (21 runs, 1891 s), and the whole of `.ci/run`
@@ -125,6 +128,7 @@ On a fresh machine of this kind (the tools listed below and the IHP kit in `$PDK
 | `make layout` | draws scp_transconductor and bias_mirror into `build/gds/` (part of every build) |
 | `make rules` | measures LU.b and the wide-metal spacing of both drawn cells |
 | `make crossings` | runs each block's shortest bench once at the crossings of `records/records.toml`, outside CI (table in `doc/corners.rst`) |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and times the routed layout at the slow and fast corners, in about a minute and a half on two threads (the flow bench runs the same script) |
 | `make sampler` | records the error of a resetting 1 pF sampler against its acquisition time, outside CI (figures in the datasheet) |
 
 Every target first makes a virtual environment in `build/venv` from the system's `python3` and
@@ -136,7 +140,8 @@ the locked limits in `signoff/fusedlowpass.limits.toml`. Only a run whose last l
 `SIGNOFF PASS` is signed off. Until then a run ends with `SIGNOFF OPEN`, and
 `signoff/pending` lists every row, cell and fault that is still open, with its reason.
 
-The project also uses ngspice 45, Icarus Verilog and NumPy. `make plots` redraws the
+The project also uses ngspice 45, Icarus Verilog, NumPy, and OpenROAD-flow-scripts in
+`$FLOW_HOME` with Yosys, OpenROAD and OpenSTA on the path. `make plots` redraws the
 datasheet's curves in `doc/plots/` from the ac and wakeup benches at tt, and installs
 Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/tolerance.rst`.
 
@@ -146,6 +151,7 @@ Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/
 |---|---|
 | `cells/` | one SPICE subcircuit per file: the leaves scp_transconductor, bias_mirror, midrail_buffer, precharge_buffer, output_follower and switch_bank, and the parents bias_tree, biquad_core and fusedlowpass |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
+| `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints and track, routing and fill settings, the flow script and its timing script |
 | `layout/` | the layout script of the drawn cells, the LU.b and wide-metal spacing script, and the cell plots |
 | `benches/` | ngspice testbenches, one per bench of `signoff/fusedlowpass.toml`, and shared sources in `benches/common/` |
 | `python/fusedlowpass_measure/` | THD, settling, tone-gain and noise-share measurements that the benches run as post scripts |

@@ -5,6 +5,9 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/wake_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/wake_sequencer.sdc
+
+# The platform reads ABC's period from the SDC by a text pattern, which misses a
+# computed period, so the 32.768 kHz period is given here in ps.
 export ABC_CLOCK_PERIOD_IN_PS = 30517578
 
 # POST_CTS_TCL reads the SDC again, and SDC_FILE is erased before CTS
@@ -32,6 +35,8 @@ export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
   -apply_ndr none
+
+# Timing repair after the tree, in POST_CTS_TCL
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 

@@ -18,7 +18,7 @@ def main(root):
                 runs.append(folder / name)
                 break
     if not runs:
-        print(f"Error: no ngspice logs under {root}")
+        print(f"Error: no bench logs under {root}")
         return 1
     table = {}
     for log in runs:

@@ -1,0 +1,69 @@
+// fusedlowpass: gm-C biquad of four tanh transconductors, C1, C2 and the output follower
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module fusedlowpass_model(in, out, vss);
+    inout in, out, vss;
+    electrical in, out, vss;
+    electrical va, vb, vc, vo;
+
+    // transconductors, all four alike
+    parameter real gm = 131e-9 from (0:inf);
+    parameter real linear_range = 80e-3 from (0:inf);
+    parameter real input_offset = 0;
+    parameter real noise_o_white = 0 from [0:inf);
+    parameter real noise_o_corner = 0 from [0:inf);
+    parameter real noise_x_white = 0 from [0:inf);
+    parameter real noise_x_corner = 0 from [0:inf);
+
+    // capacitors
+    parameter real c1 = 295e-12 from (0:inf);
+    parameter real c2 = 148e-12 from (0:inf);
+
+    // output follower
+    parameter real follower_offset = 0.27;
+    parameter real follower_gain = 1 from (0:inf);
+    parameter real follower_reference = 0.4;
+    parameter real follower_noise_white = 0 from [0:inf);
+    parameter real follower_noise_corner = 0 from [0:inf);
+    parameter real follower_conductance = 1e-6 from (0:inf);
+
+    real limit, in_va, rep_vc, c2_vb, out_vo;
+
+    analog begin
+        // Each follower puts limit tanh(...) into O and the same current out of X.
+        limit = gm * linear_range;
+        in_va = limit * tanh((V(in, vss) - V(va, vss) - input_offset) / linear_range);
+        rep_vc = limit * tanh((V(vo, vss) - V(vc, vss) - input_offset) / linear_range);
+        c2_vb = limit * tanh((V(vc, vss) - V(vb, vss) - input_offset) / linear_range);
+        out_vo = limit * tanh((V(va, vss) - V(vo, vss) - input_offset) / linear_range);
+
+        // XIN: P = IN, O = VA, X = VC
+        I(vss, va) <+ in_va;
+        I(vc, vss) <+ in_va;
+        // XREP: P = VO, O = VC
+        I(vss, vc) <+ rep_vc;
+        // XC2: P = VC, O = VB
+        I(vss, vb) <+ c2_vb;
+        // XOUT: P = VA, O = VO
+        I(vss, vo) <+ out_vo;
+
+        // transconductor noise at O, and at the X of XIN, the only X that reaches a node
+        I(vss, va) <+ white_noise(noise_o_white, "xin_white") + flicker_noise(noise_o_white * noise_o_corner, 1, "xin_flicker");
+        I(vss, vc) <+ white_noise(noise_x_white, "xin_x_white") + flicker_noise(noise_x_white * noise_x_corner, 1, "xin_x_flicker");
+        I(vss, vc) <+ white_noise(noise_o_white, "xrep_white") + flicker_noise(noise_o_white * noise_o_corner, 1, "xrep_flicker");
+        I(vss, vb) <+ white_noise(noise_o_white, "xc2_white") + flicker_noise(noise_o_white * noise_o_corner, 1, "xc2_flicker");
+        I(vss, vo) <+ white_noise(noise_o_white, "xout_white") + flicker_noise(noise_o_white * noise_o_corner, 1, "xout_flicker");
+
+        // C1 from VO to VSS, C2 from VA to VB
+        I(vo, vss) <+ c1 * ddt(V(vo, vss));
+        I(va, vb) <+ c2 * ddt(V(va, vb));
+
+        // output follower as a Norton source, so that its noise is a current over its conductance
+        I(out, vss) <+ follower_conductance * (V(out, vss) - follower_offset - follower_reference
+                       - follower_gain * (V(vo, vss) - follower_reference));
+        I(vss, out) <+ white_noise(follower_noise_white * follower_conductance * follower_conductance, "follower_white")
+                       + flicker_noise(follower_noise_white * follower_noise_corner * follower_conductance * follower_conductance, 1, "follower_flicker");
+    end
+endmodule

@@ -30,6 +30,7 @@ NOISE_HIGH = 250.0
 TANH_MISFIT = 0.02
 NOISE_MISFIT = 0.15
 LINE_MISFIT = 0.01
+LIMIT_RATIO = (0.85, 1.3)
 CAPACITOR_SPREAD = 0.01
 
 
@@ -105,10 +106,16 @@ def fit_tanh(drive, current, share=TANH_SHARE):
         if damping > 1e9:
             break
 
+    seen = limit
     limit, linear_range, offset = parameters
     worst = float(numpy.max(numpy.abs(residual))) / limit
     if worst > TANH_MISFIT:
         raise MeasureError(f"the current departs from the fitted tanh by {100 * worst:.2g}% of its limit")
+
+    # The real curve falls a little short of the tanh at the ends (8 to 12% over the corners).
+    if not LIMIT_RATIO[0] <= limit / seen <= LIMIT_RATIO[1]:
+        raise MeasureError(f"the fitted limit of {limit:.4g} A is {limit / seen:.3g} times the current at the ends "
+                           f"of the sweep, so the curve is no tanh")
     return limit / linear_range, linear_range, offset
 
 

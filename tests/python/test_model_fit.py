@@ -1,0 +1,260 @@
+import math
+import shutil
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy
+
+from .support import CASES, ROOT, figures, run_main
+
+from fusedlowpass_measure.record import MeasureError
+from fusedlowpass_model import bench, fit
+
+GM = 131e-9
+RANGE = 0.080
+OFFSET = -0.9e-3
+LEVEL = 0.4
+
+
+def sweep(gm=GM, linear_range=RANGE, offset=OFFSET, span=0.15, step=0.005):
+    drive = numpy.arange(-span, span + step / 2, step)
+    return drive, gm * linear_range * numpy.tanh((drive - offset) / linear_range)
+
+
+def spectrum(white, corner, low=0.5, high=250, per_decade=20):
+    frequency = numpy.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
+    return frequency, numpy.sqrt(white * (1 + corner / frequency))
+
+
+def write(path, columns):
+    """A record in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames; the first column is the scale."""
+    rows = numpy.column_stack(list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<18s}" for name in columns) + "\n")
+        for row in rows:
+            handle.write(" " + "".join(f"{value: .10e} " for value in row) + "\n")
+
+
+def write_runs(folder, gm=GM, linear_range=RANGE, complement=1.0):
+    """Block runs whose answers are known, as the model bench leaves them."""
+    folder = Path(folder)
+    drive, current = sweep(gm, linear_range)
+    up, down = drive >= 0, drive <= 0
+    for name, part in ((fit.TRANSCONDUCTOR_UP, up), (fit.TRANSCONDUCTOR_DOWN, down)):
+        order = numpy.argsort(numpy.abs(drive[part]))
+        p = LEVEL + drive[part][order]
+        write(folder / name, {"v-sweep": numpy.abs(drive[part][order]), "v(p)": p, "v(o)": numpy.full_like(p, LEVEL),
+                              "i(vo)": current[part][order], "i(vx)": -complement * current[part][order]})
+    for name, white, corner in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4), (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0),
+                                (fit.FOLLOWER_NOISE, 2.8e-13, 50.0)):
+        frequency, density = spectrum(white, corner)
+        write(folder / name, {"frequency": frequency, "onoise_spectrum": density})
+    inputs = numpy.linspace(LEVEL - 0.1, LEVEL + 0.1, 21)
+    write(folder / fit.FOLLOWER_DC, {"v-sweep": inputs, "v(in)": inputs, "v(out)": 0.995 * (inputs - LEVEL) + LEVEL + 0.265})
+    frequency = numpy.array([50.0, 125.0, 200.0])
+    (folder / fit.CAPACITORS).write_text(
+        " frequency c1 c2\n" + "".join(f" {f:.6e} {295.6e-12:.6e} {147.8e-12:.6e}\n" for f in frequency))
+
+
+class TanhTest(unittest.TestCase):
+
+    def test_known_curve(self):
+        gm, linear_range, offset = fit.fit_tanh(*sweep())
+        self.assertAlmostEqual(gm / GM, 1, delta=1e-3)
+        self.assertAlmostEqual(linear_range / RANGE, 1, delta=1e-3)
+        self.assertAlmostEqual(offset, OFFSET, delta=2e-5)
+
+    def test_half_and_double(self):
+        gm, linear_range, _ = fit.fit_tanh(*sweep(gm=2 * GM, linear_range=RANGE / 2))
+        self.assertAlmostEqual(gm / (2 * GM), 1, delta=1e-3)
+        self.assertAlmostEqual(linear_range / (RANGE / 2), 1, delta=1e-3)
+        gm, linear_range, _ = fit.fit_tanh(*sweep(gm=GM / 2, linear_range=RANGE * 1.2, span=0.3))
+        self.assertAlmostEqual(gm / (GM / 2), 1, delta=1e-3)
+        self.assertAlmostEqual(linear_range / (RANGE * 1.2), 1, delta=1e-3)
+
+    def test_order_of_points_does_not_matter(self):
+        drive, current = sweep()
+        order = numpy.random.default_rng(3).permutation(len(drive))
+        gm, linear_range, offset = fit.fit_tanh(drive[order], current[order])
+        self.assertAlmostEqual(gm / GM, 1, delta=1e-3)
+        self.assertAlmostEqual(offset, OFFSET, delta=2e-5)
+
+    def test_sign_of_offset(self):
+        drive, current = sweep(offset=+3e-3)
+        self.assertAlmostEqual(fit.fit_tanh(drive, current)[2], 3e-3, delta=2e-5)
+
+    def test_bad_curves_fail(self):
+        drive, current = sweep()
+        with self.assertRaisesRegex(MeasureError, "does not rise"):
+            fit.fit_tanh(drive, -current)
+        with self.assertRaisesRegex(MeasureError, "before the current reaches its limit"):
+            fit.fit_tanh(*sweep(span=0.05, step=0.002))
+        with self.assertRaisesRegex(MeasureError, "not finite"):
+            fit.fit_tanh(drive, numpy.where(drive > 0.1, numpy.nan, current))
+        with self.assertRaisesRegex(MeasureError, "no tanh"):
+            fit.fit_tanh(drive, GM * RANGE * numpy.clip(drive / RANGE, -1, 1))
+        with self.assertRaisesRegex(MeasureError, "departs from the fitted tanh"):
+            fit.fit_tanh(drive, current + 0.08 * GM * RANGE * numpy.sin(drive / 0.01))
+        with self.assertRaisesRegex(MeasureError, "at least 12"):
+            fit.fit_tanh(drive[:5], current[:5])
+
+
+class NoiseTest(unittest.TestCase):
+
+    def test_white_and_flicker(self):
+        white, corner = fit.fit_noise(*spectrum(7.4e-27, 5.4))
+        self.assertAlmostEqual(white / 7.4e-27, 1, delta=1e-6)
+        self.assertAlmostEqual(corner, 5.4, delta=1e-4)
+        white, corner = fit.fit_noise(*spectrum(2.8e-13, 50.0))
+        self.assertAlmostEqual(white / 2.8e-13, 1, delta=1e-6)
+        self.assertAlmostEqual(corner, 50.0, delta=1e-3)
+
+    def test_white_only(self):
+        white, corner = fit.fit_noise(*spectrum(1e-26, 0))
+        self.assertAlmostEqual(white / 1e-26, 1, delta=1e-6)
+        self.assertLess(corner, 1e-6)
+
+    def test_band_only(self):
+        # a rise above 250 Hz, outside the band, must not move the fit
+        frequency, density = spectrum(7.4e-27, 5.4, high=10e3)
+        density = numpy.where(frequency > 250, density * 3, density)
+        white, corner = fit.fit_noise(frequency, density)
+        self.assertAlmostEqual(white / 7.4e-27, 1, delta=1e-6)
+        self.assertAlmostEqual(corner, 5.4, delta=1e-4)
+
+    def test_bad_spectra_fail(self):
+        frequency, density = spectrum(7.4e-27, 5.4)
+        with self.assertRaisesRegex(MeasureError, "too few"):
+            fit.fit_noise(frequency[:3], density[:3])
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            fit.fit_noise(frequency, numpy.where(frequency > 10, -density, density))
+        with self.assertRaisesRegex(MeasureError, "not positive or not finite"):
+            fit.fit_noise(frequency, numpy.where(frequency > 10, numpy.nan, density))
+        with self.assertRaisesRegex(MeasureError, "departs from white plus flicker"):
+            fit.fit_noise(frequency, density * (1 + 0.5 * numpy.sin(numpy.log(frequency) * 3)))
+
+
+class LineTest(unittest.TestCase):
+
+    def test_gain_and_offset(self):
+        inputs = numpy.linspace(0.3, 0.5, 21)
+        gain, offset = fit.fit_line(inputs, 0.98 * (inputs - 0.4) + 0.665, 0.4)
+        self.assertAlmostEqual(gain, 0.98, delta=1e-9)
+        self.assertAlmostEqual(offset, 0.265, delta=1e-9)
+        gain, offset = fit.fit_line(inputs, 0.5 * (inputs - 0.4) + 0.35, 0.4)
+        self.assertAlmostEqual(gain, 0.5, delta=1e-9)
+        self.assertAlmostEqual(offset, -0.05, delta=1e-9)
+
+    def test_bad_lines_fail(self):
+        inputs = numpy.linspace(0.3, 0.5, 21)
+        with self.assertRaisesRegex(MeasureError, "does not hold"):
+            fit.fit_line(inputs, inputs + 0.2, 0.6)
+        with self.assertRaisesRegex(MeasureError, "straight line"):
+            fit.fit_line(inputs, (inputs - 0.3) ** 2, 0.4)
+        with self.assertRaisesRegex(MeasureError, "does not follow"):
+            fit.fit_line(inputs, numpy.full_like(inputs, 0.6), 0.4)
+
+
+class FolderTest(unittest.TestCase):
+
+    def setUp(self):
+        self.temporary = tempfile.TemporaryDirectory()
+        self.folder = Path(self.temporary.name)
+        write_runs(self.folder)
+
+    def tearDown(self):
+        self.temporary.cleanup()
+
+    def test_every_parameter(self):
+        p = fit.fit_folder(self.folder, LEVEL)
+        self.assertAlmostEqual(p["gm"] / GM, 1, delta=1e-3)
+        self.assertAlmostEqual(p["linear_range"] / RANGE, 1, delta=1e-3)
+        self.assertAlmostEqual(p["input_offset"], OFFSET, delta=2e-5)
+        self.assertAlmostEqual(p["noise_o_white"] / 7.4e-27, 1, delta=1e-4)
+        self.assertAlmostEqual(p["noise_o_corner"], 5.4, delta=1e-3)
+        self.assertAlmostEqual(p["noise_x_white"] / 3.0e-27, 1, delta=1e-4)
+        self.assertAlmostEqual(p["noise_x_corner"], 12.0, delta=1e-3)
+        self.assertAlmostEqual(p["c1"] / 295.6e-12, 1, delta=1e-6)
+        self.assertAlmostEqual(p["c2"] / 147.8e-12, 1, delta=1e-6)
+        self.assertAlmostEqual(p["follower_gain"], 0.995, delta=1e-6)
+        self.assertAlmostEqual(p["follower_offset"], 0.265, delta=1e-6)
+        self.assertAlmostEqual(p["follower_noise_white"] / 2.8e-13, 1, delta=1e-4)
+        self.assertAlmostEqual(p["follower_noise_corner"], 50.0, delta=1e-2)
+
+    def test_command_prints_figures_and_instance(self):
+        instance = self.folder / "fit.inc"
+        status, lines = run_main(fit.main, ["--folder", str(self.folder), "--reference", str(LEVEL),
+                                            "--instance", str(instance), "--corner", "tt"])
+        self.assertEqual(status, 0, lines)
+        found = figures(lines)
+        self.assertAlmostEqual(found["gm_ns"], 131, delta=0.2)
+        self.assertAlmostEqual(found["output_limit_na"], GM * RANGE * 1e9, delta=0.02)
+        self.assertAlmostEqual(found["c1_pf"], 295.6, delta=0.01)
+        text = instance.read_text()
+        self.assertIn(".model fusedlowpass_fit fusedlowpass_model", text)
+        self.assertIn("+ gm=1.31", text)
+
+    def test_false_state_fails(self):
+        write_runs(self.folder, complement=0.5)
+        with self.assertRaisesRegex(MeasureError, "complement"):
+            fit.fit_folder(self.folder, LEVEL)
+
+    def test_missing_run_fails(self):
+        for name in (fit.TRANSCONDUCTOR_UP, fit.TRANSCONDUCTOR_NOISE_X, fit.FOLLOWER_DC, fit.CAPACITORS):
+            with self.subTest(name=name):
+                write_runs(self.folder)
+                (self.folder / name).unlink()
+                with self.assertRaisesRegex(MeasureError, "no such file"):
+                    fit.fit_folder(self.folder, LEVEL)
+                status, lines = run_main(fit.main, ["--folder", str(self.folder), "--reference", str(LEVEL)])
+                self.assertNotEqual(status, 0)
+                self.assertTrue(lines[0].startswith("Error:"))
+
+    def test_garbled_run_fails(self):
+        for case in ("garbled_number.dat", "short_row.dat", "binary.dat", "empty.dat", "nan_value.dat"):
+            for name in (fit.TRANSCONDUCTOR_DOWN, fit.FOLLOWER_NOISE, fit.CAPACITORS):
+                with self.subTest(case=case, name=name):
+                    write_runs(self.folder)
+                    shutil.copy(CASES / case, self.folder / name)
+                    with self.assertRaises(MeasureError):
+                        fit.fit_folder(self.folder, LEVEL)
+
+    def test_capacitor_that_moves_with_frequency_fails(self):
+        (self.folder / fit.CAPACITORS).write_text(" frequency c1 c2\n 50 2.9e-10 1.4e-10\n 200 3.2e-10 1.4e-10\n")
+        with self.assertRaisesRegex(MeasureError, "moves"):
+            fit.fit_folder(self.folder, LEVEL)
+
+
+class BenchTest(unittest.TestCase):
+
+    def test_plates_of_the_core(self):
+        plates = bench.capacitor_plates(ROOT / "cells" / "biquad_core.spice").splitlines()
+        self.assertEqual(sum(line.split()[1] == "C1" for line in plates), 12)
+        self.assertEqual(sum(line.split()[1] == "C2" for line in plates), 6)
+        self.assertTrue(all(line.split()[2] == "0" and "cap_cmim" in line for line in plates))
+
+    def test_core_without_plates_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            core = Path(folder) / "core.spice"
+            core.write_text("XCA1 VO VSS cap_cmim w=1u l=1u\n")
+            with self.assertRaisesRegex(MeasureError, "no XCA and XCB"):
+                bench.capacitor_plates(core)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaisesRegex(MeasureError, "printed no cutoff_hz"):
+            bench.need({"vcm_v": 0.4}, ["vcm_v", "cutoff_hz"], "macro_ac")
+
+    def test_failed_simulation_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "ngspice"):
+                bench.simulate(Path(folder), "broken", "* broken\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+
+    def test_outside_signoff_fails(self):
+        status, lines = run_main(bench.main, [])
+        self.assertNotEqual(status, 0)
+        self.assertTrue(lines[0].startswith("Error:"))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler clean
+.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler model-sweep model-record clean
 
 all: build
 
@@ -67,6 +67,11 @@ crossings: build
 # its 1 pF to VSS before each sample; the datasheet keeps the figures
 sampler: build
 	signoff sim records/records.toml sampler --corner tt --samples 0 --out build/sampler
+
+# model THD from 10 to 200 mVrms at every locked corner beside the transistors' at slow_cold,
+# outside CI; the table goes to doc/model_sweep.rst, failed runs included
+model-sweep: build
+	$(PYTHON) tools/model_sweep.py
 
 # the drawn cells in build/gds, from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,6 +1,9 @@
 * thd: 70 mVrms at 20 Hz, steady state, and each follower's peak current over its tanh ceiling
 .include common/macro_on.inc
-VSIG NS NREF dc 0 sin(0 99m 20)
+
+* input rms amplitude, swept outside CI by make model-sweep
+.param signal_rms=70m
+VSIG NS NREF dc 0 sin(0 {signal_rms*sqrt(2)} 20)
 
 .control
 op

@@ -1,4 +1,4 @@
-"""Analysis time of each bench in a sign-off run, read from the ngspice logs that it left."""
+"""Analysis time of each bench in a sign-off run, read from the ngspice logs and command logs that it left."""
 
 import pathlib
 import re
@@ -8,7 +8,8 @@ TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 
 def main(root):
-    runs = sorted(pathlib.Path(root).glob("spec/*/*/run.log"))
+    # A command bench prints its own CPU time, simulations included, in the same form.
+    runs = sorted([*pathlib.Path(root).glob("spec/*/*/run.log"), *pathlib.Path(root).glob("spec/*/*/command.log")])
     if not runs:
         print(f"Error: no ngspice logs under {root}")
         return 1

@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler model-sweep model-record clean
+.PHONY: all setup build layout rules cell-plots test signoff check typical tolerance plots crossings sampler model-sweep clean
 
 all: build
 

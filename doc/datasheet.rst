@@ -171,6 +171,19 @@ The bench drives IN from VCM through 100 kOhm and loads OUT with 1 pF.
      - 0.58
      - %
      - at most 1
+   * - Dynamic range, output at 1 % THD (20 Hz) over output noise, 0.5 to 250 Hz
+     - 74.6
+     - 76.0
+     - 77.5
+     - dB
+     - at least 62 (stretch 70), Verilog-A model fitted at each corner, model bench on commit
+       ee0081f (doc/model.rst)
+   * - Model cutoff against the transistors' cutoff
+     -
+     - 0.19
+     - 1.11
+     - %
+     - at most 5, same runs
    * - Active VDDA power
      -
      - 259.1

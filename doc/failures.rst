@@ -290,3 +290,26 @@ False operating point of the bias bench
   a slope factor of 0.14. The macro's own benches at the same point were normal (ac 112.0 Hz).
   Fix: the bench sets VTAIL and VPFIX one Vsg below the supply as node sets, and source stepping
   then converges to the true point (tail over IBIAS 2.002, slope factor 1.475).
+
+Model
+-----
+
+False states in the transconductor sweep
+  The first fit swept P from 0.2 to 0.6 V in one dc sweep with O held at 0.4 V (tt, drawn
+  cells extracted). At two points near P - O = +0.1 V the port current jumped to 14.6 nA, above
+  the half tail, while X carried almost nothing. With P above O the pair's mirrors are starved,
+  Newton stalls, and ngspice falls back to a transient operating point whose default 10 us
+  leaves the mirror nodes far from their DC levels. Steps of 1 mV gave seven such points, and
+  more iterations (itl2 = 1000) still left one. Fix: P is stepped away from O in both
+  directions from the operating point, the fallback runs for 10 ms (``optran``), which settles
+  every point, and the fit fails if X does not carry the complement of O within 10% of the
+  limit, so a false point can never pass as a figure.
+
+Transconductance fitted over the whole sweep
+  A least-squares tanh over P - O of -0.2 to +0.2 V gave 137.5 nS, 4.6% above the local slope of
+  131.5 nS at the operating point (tt), which alone would use most of the 5% allowed for the
+  cutoff. Beyond about 0.8 of its limit the quad's current falls short of a tanh, because the
+  devices that carry the whole tail leave saturation. Fix: the tanh is fitted only where the
+  current stays within 75% of its limit, which covers the swing of XOUT at 1% THD. The fitted
+  Gm is then within 0.8% of the slope at the operating point at every locked corner (model
+  bench on commit ee0081f).

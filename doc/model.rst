@@ -1,0 +1,365 @@
+Behavioural model
+=================
+
+``model/fusedlowpass.va`` is a Verilog-A model of the filter for OpenVAF. It is written as
+the core is wired in ``cells/biquad_core.spice``: four source-coupled followers, each a tanh
+transconductor, with C1 from VO to ground, C2 from VA to VB, and the output follower after VO.
+We use it where the transistors are too slow, for the amplitude sweep behind the dynamic
+range and for long input records. Every parameter is fitted at the corner from block runs of
+the transistor cells, so the model of slow_cold is a different instance from that of tt.
+
+Equations
+---------
+
+Each follower puts
+
+    I_O = Gm V_L tanh((V_P - V_O - V_os) / V_L)
+
+into its output O and takes the same current out of X. Gm V_L is the most that it can
+deliver, half of its tail. The core's followers are wired as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - P
+     - O
+     - X
+     - Carries
+   * - XIN
+     - IN
+     - VA
+     - VC
+     - C2's current
+   * - XREP
+     - VO
+     - VC
+     - VSS
+     - the complement of XIN, so VC sits one Gm drop under VO
+   * - XC2
+     - VC
+     - VB
+     - VSS
+     - C2's current back out of VB, which puts VB on VO
+   * - XOUT
+     - VA
+     - VO
+     - VSS
+     - C1's current
+
+With equal Gm this gives H(s) = 1 / (s^2 C1 C2 / Gm^2 + s C1 / Gm + 1), so the model has the
+transistors' w0 = Gm / sqrt(C1 C2) and Q = sqrt(C2 / C1), and its distortion comes from the
+tanh of XOUT, which carries C1's current. The output follower gives
+
+    V(OUT) = V_ref + offset + gain (V(VO) - V_ref)
+
+as a Norton source of 1 uS, so its noise can be written as a current. Each follower has a white
+and a flicker noise current at O (``white_noise`` and ``flicker_noise``, S = S_w (1 + f_c / f)),
+and XIN has an independent one of its own at X, since the devices that set the current at X
+are not those at O. The X outputs of the other three go to VSS, where their noise does not
+count. The model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
+``idtmod`` or ``absdelay``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - Fitted from
+   * - gm
+     - S
+     - small-signal transconductance of one follower
+     - transconductor dc sweep
+   * - linear_range
+     - V
+     - V_L of the tanh
+     - transconductor dc sweep
+   * - input_offset
+     - V
+     - V_os, the drive at which O carries no current
+     - transconductor dc sweep
+   * - noise_o_white, noise_o_corner
+     - A2/Hz, Hz
+     - noise current at O and its flicker corner
+     - transconductor .noise at O
+   * - noise_x_white, noise_x_corner
+     - A2/Hz, Hz
+     - noise current at X and its flicker corner
+     - transconductor .noise at X
+   * - c1, c2
+     - F
+     - C1 and C2 at the corner
+     - ac run of the core's plates
+   * - follower_offset, follower_gain, follower_reference
+     - V, 1, V
+     - the follower's shift at V_ref, its gain, and V_ref
+     - follower dc sweep
+   * - follower_noise_white, follower_noise_corner
+     - V2/Hz, Hz
+     - the follower's output noise and its flicker corner
+     - follower .noise
+   * - follower_conductance
+     - S
+     - conductance of the Norton source (default 1 uS)
+     - not fitted
+
+Fit
+---
+
+``python/fusedlowpass_model/fit.py`` fits the parameters from these block runs, which the model
+bench makes at the corner through signoff's header and netlist, with scp_transconductor and
+bias_mirror extracted from their drawn layout. Each block takes its tail or source current
+from the real bias tree (``cells/bias_tree.spice``) fed by the bench's IBIAS mirror
+(``benches/common/ibias.inc``), and sits at the level of the core's output, which the
+macro's own operating point gives at the same corner (0.403 V at tt). Only port currents and
+node voltages are read, never a device inside a drawn cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Fit
+   * - transconductor
+     - one scp_transconductor, O and X held by 0 V sources, P stepped 0.15 V either way from O
+       in 5 mV steps; then .noise of the current in each holding source, turned into a voltage
+       by a CCVS, 0.5 to 250 Hz
+     - a least-squares tanh where the current stays within 75% of its limit; white plus flicker
+       over 0.5 to 250 Hz, by least squares on the relative error
+   * - follower
+     - output_follower into 1 pF, IN swept 0.1 V either way; then .noise of OUT
+     - a straight line, read at V_ref; white plus flicker
+   * - capacitors
+     - the XCA plates of biquad_core on one source and the XCB plates on another, ac at 50, 125
+       and 200 Hz, with the corner's cap_cmim model
+     - C = -Im(I) / (2 pi f), which must agree at the three frequencies within 1%
+
+The fit fails, and the bench with it, when a run is missing or garbled, when the current at X
+is not the complement of that at O, when the sweep does not reach the limit at both ends, or
+when the curve or the spectrum departs from its assumed shape (2% of the limit for the tanh,
+15% in power for the noise, 1% of the swing for the line). The capacitors are grouped by
+instance name rather than by the nodes they sit on, so the model keeps the designed C1 and C2
+when a wiring slip moves a plate. That is what the planted fault
+``tests/faults/c2_plates_on_ground.patch`` relies on.
+
+The fitted limit Gm V_L comes out 8 to 12% above the current at the ends of the sweep, since
+the quad's current falls short of a tanh once its devices carry most of the tail. The fit
+checks that the ratio stays within 0.85 to 1.3.
+
+Model bench
+-----------
+
+The model bench (``python/fusedlowpass_model/bench.py``, a command bench of
+``signoff/fusedlowpass.toml``) runs, in one go at the corner:
+
+1. the transistor macro's ac, the circuit of ``benches/ac.sp``, for the transistors' cutoff and
+   the core's operating level;
+2. the three block runs and the fit;
+3. OpenVAF on ``model/fusedlowpass.va``, into the run folder;
+4. the model's ac and .noise, and a transient at 20 Hz for each input of 50, 70, 100, 140, 200,
+   280 and 400 mVrms, 150 ms long, with THD read by ``fusedlowpass_measure.thd`` over the two
+   whole periods from 50 ms.
+
+The output amplitude at 1% THD is interpolated between the two amplitudes that bracket it, on
+log scales (``fusedlowpass_measure.dynamic_range``). Its main figures are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - cutoff_error_percent
+     - |model cutoff - transistor cutoff| over the transistor cutoff
+     - at most 5
+   * - dynamic_range_db
+     - output rms amplitude at 1% THD over the model's output noise, 0.5 to 250 Hz
+     - at least 62, stretch 70
+   * - model_cutoff_hz, transistor_cutoff_hz
+     - -3 dB cutoffs, gain of OUT over IN
+     -
+   * - thd_1percent_output_mvrms, model_noise_uvrms
+     - the two parts of the dynamic range
+     -
+   * - gm_ns, linear_range_mv, output_limit_na, input_offset_mv, c1_pf, c2_pf, follower_*, noise_*
+     - the fitted parameters
+     -
+   * - model_thd_NNmv_percent
+     - the model's THD at each input amplitude of the sweep
+     -
+
+It takes 5 to 22 s of CPU at a corner, most of it in the transconductor sweep, and prints that
+time in the form of ngspice's ``rusage``, so ``tools/bench_time.py`` counts it.
+
+Results
+-------
+
+From ``signoff sim signoff/fusedlowpass.toml model --corner CORNER --samples 0`` at each locked
+corner on commit ee0081f, scp_transconductor and bias_mirror extracted, every other block from
+its schematic. The transistors' THD at 70 mVrms is the thd bench in the CI run of commit
+90ebe62.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - fast_hot_wcs
+   * - Transistor cutoff (Hz)
+     - 100.54
+     - 91.41
+     - 107.65
+     - 111.48
+     - 87.32
+   * - Model cutoff (Hz)
+     - 100.34
+     - 90.93
+     - 108.37
+     - 110.24
+     - 88.29
+   * - Cutoff error (%), limit 5
+     - 0.19
+     - 0.52
+     - 0.66
+     - 1.11
+     - 1.11
+   * - Output at 1% THD (mVrms)
+     - 118.0
+     - 94.7
+     - 150.0
+     - 154.4
+     - 115.2
+   * - Model output noise, 0.5 to 250 Hz (uVrms)
+     - 18.67
+     - 17.67
+     - 20.16
+     - 20.62
+     - 19.48
+   * - Dynamic range (dB), limit 62, stretch 70
+     - 76.0
+     - 74.6
+     - 77.4
+     - 77.5
+     - 75.4
+   * - Model THD at 70 mVrms (%)
+     - 0.306
+     - 0.501
+     - 0.182
+     - 0.170
+     - 0.330
+   * - Transistor THD at 70 mVrms (%)
+     - 0.31
+     - 0.48
+     -
+     -
+     -
+   * - Gm (nS)
+     - 131.96
+     - 131.55
+     - 128.33
+     - 130.54
+     - 127.75
+   * - V_L (mV)
+     - 80.4
+     - 73.1
+     - 92.3
+     - 93.0
+     - 92.5
+   * - Gm V_L (nA)
+     - 10.61
+     - 9.62
+     - 11.85
+     - 12.14
+     - 11.82
+   * - Input offset (mV)
+     - -0.86
+     - -0.27
+     - -3.30
+     - -0.26
+     - -3.53
+   * - C1, C2 (pF)
+     - 295.6, 147.8
+     - 325.1, 162.6
+     - 266.1, 133.1
+     - 266.1, 133.1
+     - 325.2, 162.6
+   * - Follower shift (mV), gain
+     - 264.6, 0.9996
+     - 332.6, 0.9996
+     - 176.3, 0.9994
+     - 275.4, 0.9995
+     - 176.2, 0.9994
+   * - Transconductor noise at O (fA/rtHz), corner (Hz)
+     - 85.9, 5.4
+     - 81.9, 5.8
+     - 90.2, 5.0
+     - 91.7, 5.7
+     - 89.9, 5.0
+   * - Follower noise (nV/rtHz), corner (Hz)
+     - 533, 50
+     - 504, 54
+     - 581, 45
+     - 571, 54
+     - 582, 45
+
+Both rows of the model hold at every locked corner, the stretch row included: the dynamic
+range is at least 74.6 dB (slow_cold), and the cutoff error at most 1.11%. The 1% THD
+amplitude is lowest at slow_cold, where V_L is smallest (the thermal voltage is lowest) and the
+cutoff is low, so XOUT works furthest into its tanh at 20 Hz.
+
+The model's noise leaves out what lies outside the core and the follower: the mid-rail
+buffer's share of VCM, which the bench's input follows, and the bench's IBIAS mirror. At tt
+the noise bench gives 21.66 uVrms for the whole macro (CI run of commit 90ebe62) against the
+model's 18.67 uVrms. Over the transistors' noise the tt dynamic range would be 74.7 dB, still
+above the stretch row. The model also has no headroom limit, no even-order distortion and no
+stop-band floor (see the datasheet's frequency response), and it does not model power-down or
+wake-up.
+
+The transient's accuracy was checked at tt by tightening reltol to 1e-6 with abstol 1e-16, and
+separately the largest step from 20 us to 5 us. THD at 10, 30, 70, 140 and 200 mVrms, the
+cutoff and the noise moved by less than 0.01%.
+
+Amplitude sweep
+---------------
+
+``make model-sweep`` runs the model bench at each locked corner, then the left model over 10 to
+200 mVrms, and the thd bench at slow_cold over the same amplitudes, with
+``signoff sim records/records.toml thd --corner slow_cold --samples 0 --at signal_rms=...``. It
+writes the table below, failed runs included.
+
+.. include:: model_sweep.rst
+
+Long records
+------------
+
+Every run of the model bench leaves in its folder (``build/signoff/fusedlowpass/spec/model/CORNER/``
+after ``make check``, or the ``--out`` folder of ``signoff sim``) the compiled model,
+``fusedlowpass_model.osdi``, and the fitted instance, ``fusedlowpass_fit.inc``, which holds
+one ``.model`` card named ``fusedlowpass_fit``. A long record runs through them without the
+kit. For example, with a two-column file of time and input voltage about VCM in ``record.txt``:
+
+.. code-block:: text
+
+   * ECG record through the model fitted at tt
+   .include fusedlowpass_fit.inc
+   VCM NCM 0 0.4
+   AREC %vd([NS NCM]) record
+   .model record filesource (file="record.txt" amploffset=[0] amplscale=[1]
+   + timeoffset=0 timescale=1 timerelative=false amplstep=false)
+   RIN NS IN 100k
+   NFILTER IN OUT 0 fusedlowpass_fit
+   CL OUT 0 1p
+   .control
+   pre_osdi fusedlowpass_model.osdi
+   tran 100u 1 0 100u
+   wrdata out.dat v(in) v(out)
+   .endc
+   .end
+
+VCM should be the ``vcm_v`` figure that the bench printed at that corner. A PWL source
+(``VREC NS NCM pwl(...)``) serves as well for a short record. On a 10 Hz, 50 mV test record of
+1 s this took 0.2 s of CPU at tt, so an hour of ECG takes about 12 minutes.

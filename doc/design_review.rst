@@ -201,5 +201,6 @@ bench named, on the commit given in doc/corners.rst or in the README's results t
      - serious
      - The bias and thd benches take their figures from port currents and node voltages
        (0 V sources in the supply lead and the IBIAS pin, pins held at 0.4 V, a small step
-       for the slope factor, the ceiling from the tree's cascode current).
-     - The thd, bias and noise benches run on the extracted core in CI.
+       for the slope factor, the ceiling from the tree's cascode current). The model's fit
+       reads only the current in the 0 V sources that hold O and X, and node voltages.
+     - The thd, bias, noise and model benches run on the extracted core in CI.

@@ -56,7 +56,8 @@ def transistor_column():
     signoff(["records/records.toml", "thd", "--corner", TRANSISTOR_CORNER, "--samples", "0", "-j", "2",
              "--at", "temp=0", "--at", f"signal_rms={levels}", "--out", str(out.relative_to(ROOT))], log)
     found = {}
-    for run in (out / "spec" / "thd").glob("*/run.log"):
+    # THD is printed by the bench's post script, into post.log
+    for run in (out / "spec" / "thd").glob("*/post.log"):
         level = re.search(r"signal_rms_([0-9.e-]+)", run.parent.name)
         value = re.search(r"(?m)^thd_percent = (\S+)", run.read_text(errors="replace"))
         if level and value:

@@ -174,7 +174,7 @@ meas ac passband_db find gain at=1
 let edge=passband_db-3
 meas ac cutoff_hz when gain=edge
 noise v(out) vsig dec 40 0.5 250 1
-setplot noise2
+* The integrated noise is the current plot after the analysis.
 let output_noise_uvrms=onoise_total*1e6
 print output_noise_uvrms
 set wr_singlescale

@@ -323,6 +323,17 @@ The transient's accuracy was checked at tt by tightening reltol to 1e-6 with abs
 separately the largest step from 20 us to 5 us. THD at 10, 30, 70, 140 and 200 mVrms, the
 cutoff and the noise moved by less than 0.01%.
 
+Planted fault
+-------------
+
+``tests/faults/c2_plates_on_ground.patch`` puts C2's bottom plates on VSS instead of VB, a slip
+that leaves every device in place. The core then has two real poles, so the transistors'
+cutoff falls while the model, which takes C2 from the plates themselves, keeps its own. In
+``signoff run signoff/fusedlowpass.toml --only faults`` on commit 0a816fe the transistors'
+cutoff read 51.9 (fast_hot_wcs) to 65.9 Hz (slow_hot) and the model_agreement row 67.2 to
+70.0%, so the row failed at all five corners. The older fault swapped_capacitors still failed
+the cutoff row at all five corners in the same run (120.3 to 153.0 Hz).
+
 Amplitude sweep
 ---------------
 

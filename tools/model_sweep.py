@@ -47,13 +47,13 @@ def model_column(corner):
     return {amplitude: percent for amplitude, (_, percent) in zip(AMPLITUDES_MV, points)}
 
 
-def transistor_column():
+def transistor_column(jobs):
     """{amplitude: THD %} of the thd bench at slow_cold, or an error text."""
     out = OUT / "thd"
     log = OUT / "thd.log"
     levels = ",".join(f"{amplitude * 1e-3:g}" for amplitude in AMPLITUDES_MV)
     # temp is given as well so that the crossing row's 70 C point is not run beside each amplitude
-    signoff(["records/records.toml", "thd", "--corner", TRANSISTOR_CORNER, "--samples", "0", "-j", "2",
+    signoff(["records/records.toml", "thd", "--corner", TRANSISTOR_CORNER, "--samples", "0", "-j", str(jobs),
              "--at", "temp=0", "--at", f"signal_rms={levels}", "--out", str(out.relative_to(ROOT))], log)
     found = {}
     # THD is printed by the bench's post script, into post.log
@@ -72,9 +72,10 @@ def cell(column, amplitude):
     return "failed" if value is None or not math.isfinite(value) else f"{value:.3f}"
 
 
-def main():
+def main(argv):
+    jobs = int(argv[0]) if argv else 2
     columns = {corner: model_column(corner) for corner in CORNERS}
-    transistors = transistor_column()
+    transistors = transistor_column(jobs)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
     names = [f"model, {corner}" for corner in CORNERS] + [f"transistors, {TRANSISTOR_CORNER}"]
@@ -107,4 +108,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

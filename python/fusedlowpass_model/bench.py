@@ -29,8 +29,8 @@ AMPLITUDES_MV = (50, 70, 100, 140, 200, 280, 400)
 TRAN_STOP = 0.15
 THD_START = 0.05
 
-# P is stepped away from O in both directions from the operating point, because one sweep
-# from end to end landed on a false state of the X mirror at two points near +0.1 V.
+# P is stepped from the operating point outward in both directions, so that each sweep starts
+# from a solved point.
 SWEEP_SPAN = 0.15
 SWEEP_STEP = 0.005
 
@@ -237,7 +237,7 @@ def capacitor_plates(core):
 
 
 def model_sweep(folder, vcm, temp, amplitudes_mv):
-    """[(output rms, THD %)] of the compiled model, one point for each input rms amplitude."""
+    """The compiled model's cutoff (Hz), output noise (uVrms) and [(output rms, THD %)] for each input rms amplitude."""
     records = [f"thd_{index}.dat" for index in range(len(amplitudes_mv))]
     sweep = "".join(SWEEP_STEP_LINES.format(peak=f"{amplitude * 1e-3 * math.sqrt(2):.6g}", stop=TRAN_STOP, record=record)
                     for amplitude, record in zip(amplitudes_mv, records))
@@ -267,14 +267,8 @@ def environment(name):
 
 def measure(argv):
     parser = Parser(prog="fusedlowpass_model.bench", description=__doc__)
-    parser.add_argument("--amplitudes", help="input rms amplitudes of the sweep in mV, with commas (default: the bench's own)")
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
     amplitudes = AMPLITUDES_MV
-    if arguments.amplitudes:
-        try:
-            amplitudes = tuple(float(word) for word in arguments.amplitudes.split(","))
-        except ValueError:
-            raise MeasureError(f"--amplitudes takes numbers with commas, not {arguments.amplitudes!r}") from None
 
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")

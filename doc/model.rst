@@ -344,6 +344,12 @@ writes the table below, failed runs included.
 
 .. include:: model_sweep.rst
 
+At slow_cold the model and the transistors agree within 5% from 30 to 140 mVrms, and the 1%
+point falls at about 95 mVrms in both. Below 30 mVrms the transistors read up to twice the
+model's THD (0.015% against 0.009% at 10 mVrms), because the quad is not exactly symmetric
+and gives second harmonic, which a tanh cannot. At 200 mVrms the transistors read 6.4%
+against the model's 6.0%.
+
 Long records
 ------------
 

@@ -332,7 +332,11 @@ cutoff falls while the model, which takes C2 from the plates themselves, keeps i
 ``signoff run signoff/fusedlowpass.toml --only faults`` on commit 0a816fe the transistors'
 cutoff read 51.9 (fast_hot_wcs) to 65.9 Hz (slow_hot) and the model_agreement row 67.2 to
 70.0%, so the row failed at all five corners. The older fault swapped_capacitors still failed
-the cutoff row at all five corners in the same run (120.3 to 153.0 Hz).
+the cutoff row at all five corners in the same run (120.3 to 153.0 Hz). The faults check also
+runs every row of the specification on a clean copy, to show that each row passes without its
+fault. That clean pass was stopped before it ended, so the run gave no verdict of its own. The
+clean model_agreement row passes at all five corners (Results above), and the clean cutoff row
+in the CI run of commit 90ebe62.
 
 Amplitude sweep
 ---------------

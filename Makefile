@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TYPICAL_BENCHES := ac noise thd power wakeup function stability psrr offset bias
 
-.PHONY: all setup build layout rules cell-plots test signoff check typical logic flow tolerance plots crossings sampler ecg clean
+.PHONY: all setup build layout rules cell-plots test signoff check typical logic flow tolerance plots crossings sampler model-sweep ecg clean
 
 all: build
 
@@ -81,6 +81,11 @@ sampler: build
 # the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
 flow:
 	$(SYSTEM_PYTHON) flow/run_flow.py --out build/flow
+
+# model THD from 10 to 200 mVrms at every locked corner beside the transistors' at slow_cold,
+# outside CI; the table goes to doc/model_sweep.rst, failed runs included
+model-sweep: build
+	$(PYTHON) tools/model_sweep.py
 
 # the drawn cells in build/gds, from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

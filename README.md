@@ -67,16 +67,13 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 | follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.08 and 1.32 V) | met |
 | supply rejection at 50 Hz, stretch | at least 40 dB | 9.80 dB | 9.72 dB (slow_hot) | missed, pending |
 | output offset, one sigma of 20 samples | reported | 0.50 mV | | measured |
-| dynamic range, model agreement | | | | no bench yet, pending |
+| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
+| dynamic range, stretch | at least 70 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
+| model cutoff against the transistors' | at most 5 % | 0.19 % | 1.11 % (slow_hot) | met |
 
-The sequencer's bench and reset test came after that run. `signoff sim signoff/fusedlowpass.toml
-logic` on commit e172e37 gives no failed check and no unknown output, both on the RTL and on a
-netlist of the kit's standard cells, in 4.7 s of CPU time (logic simulation, no corner).
-
-The sequencer's flow rows (no routing violation, setup and hold slack at least 0 at the slow
-and fast corners) were not part of that run. They are met in a later `make flow`, whose figures
-are in the datasheet's section on the sequencer's implementation. `signoff/pending` lists every
-open row with its reason. The offset row is the one-sigma
+The three model rows are the exception: they come from `signoff sim` of the model bench at
+each locked corner on commit ee0081f, with the same cells extracted, and `doc/model.rst`
+gives their parts. `signoff/pending` lists every open row with its reason. The offset row is the one-sigma
 spread of V(OUT) minus V(VCM) over the samples. Its mean is the output follower's Vsg, by
 which OUT sits above the core's output by design. The same run took 3492 s of ngspice analysis
 time in all, the longest bench being wakeup (21 runs, 1891 s), and the whole of `.ci/run`
@@ -135,6 +132,7 @@ On a fresh machine of this kind (the tools listed below and the IHP kit in `$PDK
 | `make logic` | runs the sequencer's self-checking bench and reset test in Icarus, on the RTL and on a netlist that Yosys makes from it with the kit's standard cells |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and times the routed layout at the slow and fast corners, in about a minute and a half on two threads (the flow bench runs the same script) |
 | `make sampler` | records the error of a resetting 1 pF sampler against its acquisition time, outside CI (figures in the datasheet) |
+| `make model-sweep` | runs the Verilog-A model from 10 to 200 mVrms at 20 Hz at every locked corner, and the thd bench at slow_cold over the same amplitudes, outside CI (table in `doc/model_sweep.rst`) |
 
 Every target first makes a virtual environment in `build/venv` from the system's `python3` and
 installs NumPy and KLayout's Python module there, so a stock system Python that refuses
@@ -145,7 +143,7 @@ the locked limits in `signoff/fusedlowpass.limits.toml`. Only a run whose last l
 `SIGNOFF PASS` is signed off. Until then a run ends with `SIGNOFF OPEN`, and
 `signoff/pending` lists every row, cell and fault that is still open, with its reason.
 
-The project also uses ngspice 45, Icarus Verilog 13, NumPy, and OpenROAD-flow-scripts in
+The project also uses ngspice 45, OpenVAF (for the model), Icarus Verilog 13, NumPy, and OpenROAD-flow-scripts in
 `$FLOW_HOME` with Yosys (its built-in `read_slang`), OpenROAD and OpenSTA on the path. `make plots` redraws the
 datasheet's curves in `doc/plots/` from the ac and wakeup benches at tt, and installs
 Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/tolerance.rst`.
@@ -157,9 +155,11 @@ Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/
 | `cells/` | one SPICE subcircuit per file: the leaves scp_transconductor, bias_mirror, midrail_buffer, precharge_buffer, output_follower and switch_bank, and the parents bias_tree, biquad_core and fusedlowpass |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints and track, routing and fill settings, the flow script and its timing script |
+| `model/` | the Verilog-A model of the filter for OpenVAF (`doc/model.rst`) |
 | `layout/` | the layout script of the drawn cells, the LU.b and wide-metal spacing script, and the cell plots |
 | `benches/` | ngspice testbenches, one per bench of `signoff/fusedlowpass.toml`, shared sources in `benches/common/`, and the sequencer's testbenches and their script in `benches/logic/` |
-| `python/fusedlowpass_measure/` | THD, settling, tone-gain and noise-share measurements that the benches run as post scripts |
+| `python/fusedlowpass_measure/` | THD, settling, tone-gain, noise-share and dynamic-range measurements that the benches use |
+| `python/fusedlowpass_model/` | the model bench: block runs, the fit of the model's parameters, and the model's sweeps |
 | `tests/` | unit tests (`tests/python/`), their input files (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `tools/` | the abstol study, the analysis-time table of CI and the datasheet's plots |
-| `doc/` | design review, design failures, tolerance study, cutoff spread over corners, datasheet, and its plots in `doc/plots/` (generated by `tools/plot_datasheet.py`, the drawn cells' by `layout/plot_cells.py`) |
+| `tools/` | the abstol study, the analysis-time table of CI, the datasheet's plots and the model's amplitude sweep |
+| `doc/` | design review, design failures, tolerance study, cutoff spread over corners, the model, datasheet, and its plots in `doc/plots/` (generated by `tools/plot_datasheet.py`, the drawn cells' by `layout/plot_cells.py`); `doc/model_sweep.rst` is generated by `tools/model_sweep.py` |

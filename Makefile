@@ -78,13 +78,21 @@ crossings: build
 sampler: build
 	signoff sim records/records.toml sampler --corner tt --samples 0 --out build/sampler
 
+# the synthetic ECG record through the model fitted at each corner, against an ideal 98 Hz
+# Butterworth, outside CI; it uses the model bench runs that model-sweep leaves in build/model-sweep
+ecg: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/ecg_record.py --commit $$(git rev-parse --short HEAD)
+
 # the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
 flow:
 	$(SYSTEM_PYTHON) flow/run_flow.py --out build/flow
 
 # model THD from 10 to 200 mVrms at every locked corner beside the transistors' at slow_cold,
-# outside CI; the table goes to doc/model_sweep.rst, failed runs included
+# outside CI; the table goes to doc/model_sweep.rst, failed runs included, and the curves to
+# doc/plots/thd_amplitude.png
 model-sweep: build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/model_sweep.py
 
 # the drawn cells in build/gds, from the kit's PCells

@@ -228,6 +228,38 @@ signed off.
    Wake-up from power-down at tt (wakeup bench with the sequencer, drawn cells extracted,
    ``make plots``)
 
+Model and long records
+----------------------
+
+A Verilog-A model of the filter, four tanh transconductors with C1, C2 and the output follower,
+stands in for the transistors where a run would be too long. The model bench fits its
+parameters at each corner from block runs of the transistor cells (drawn cells extracted), and
+its cutoff stays within the table's figure of the transistors' at the same corner. The dynamic
+range in the table is the model's output at 1 % THD over its output noise. The model's own
+document gives the equations, the fit and every fitted parameter.
+
+.. figure:: plots/thd_amplitude.png
+
+   THD against input amplitude at 20 Hz: the model at the five corners and the transistors at
+   slow_cold (``make model-sweep``, table in the model's document)
+
+``make ecg`` drives a 64 s synthetic ECG record through the model fitted at each corner and
+compares the output with an ideal 98 Hz Butterworth lowpass of the same input. The record
+(``tests/cases/synthetic_ecg.txt``, written by its generator beside it) holds beats at about
+72 per minute with 5 % spread of the RR interval and an 80 mV R wave, 20 mV of baseline wander,
+8 mV of 50 Hz mains and 2 mVrms of white noise, sampled at 1 kHz. The comparison starts after
+2 s. The offset is the follower's shift, and the gain is fitted by least squares. The error is
+the output less its offset against the ideal output, and the residual is what is left after
+the fitted gain as well. Most of the error comes from the cutoff's distance from 98 Hz at the
+corner, which moves the QRS edges.
+
+.. include:: ecg_record.rst
+
+.. figure:: plots/ecg_record.png
+
+   Part of the ECG record through the model fitted at tt, beside the ideal Butterworth
+   (``make ecg``)
+
 Wake-up
 -------
 

@@ -104,7 +104,33 @@ def main(argv):
         lines += [f"- transistors, {TRANSISTOR_CORNER}, {amplitude} mVrms: no THD figure" for amplitude in missing]
     TABLE.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    plot(names, [*columns.values(), transistors], commit)
     return 1 if failures or missing else 0
+
+
+def plot(names, columns, commit):
+    """doc/plots/thd_amplitude.png from the same columns; a failed column is left out."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for name, column in zip(names, columns):
+        if isinstance(column, str):
+            continue
+        points = sorted((amplitude, value) for amplitude, value in column.items() if math.isfinite(value))
+        style = {"marker": "o", "color": "black", "lw": 1.4} if name.startswith("transistors") else {"lw": 1}
+        ax.loglog([p[0] for p in points], [p[1] for p in points], label=name, **style)
+    ax.axhline(1.0, color="grey", lw=0.6, ls="--")
+    ax.set_xlabel("input at 20 Hz (mVrms)")
+    ax.set_ylabel("THD of OUT (%)")
+    ax.set_title("THD against amplitude, model and transistors")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc/plots/thd_amplitude.png",
+                metadata={"Software": f"tools/model_sweep.py (generated, make model-sweep on commit {commit})"})
+    plt.close(fig)
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ tran 100u {stop} 0 100u
 set wr_singlescale
 set wr_vecnames
 let source=v(ns)-v(ncm)
-let output=v(out)
+let output=v(out)-v(ncm)
 wrdata ecg.dat source output
 rusage time
 .endc
@@ -93,10 +93,11 @@ def run_corner(corner, folder, time, values):
     cpu = figure(result.stdout, r"Total analysis time \(seconds\)")
 
     simulated = Record.read(work / "ecg.dat")
-    source = numpy.interp(time, simulated.time, simulated.column("source"))
-    output = numpy.interp(time, simulated.time, simulated.column("output"))
-    if numpy.max(numpy.abs(source - values)) > 1e-6:
+    # The source must be the record's straight lines at every time point that ngspice took.
+    expected = numpy.interp(simulated.time, time, values)
+    if numpy.max(numpy.abs(simulated.column("source") - expected)) > 1e-6:
         raise RecordError("the simulated input departs from the record by more than 1 uV")
+    output = numpy.interp(time, simulated.time, simulated.column("output"))
     ideal = butterworth.lowpass(time, values, CUTOFF)
     figures = butterworth.compare(time, ideal, output, START)
     figures["cpu_s"] = cpu

@@ -384,3 +384,13 @@ kit. For example, with a two-column file of time and input voltage about VCM in 
 VCM should be the ``vcm_v`` figure that the bench printed at that corner. A PWL source
 (``VREC NS NCM pwl(...)``) serves as well for a short record. On a 10 Hz, 50 mV test record of
 1 s this took 0.2 s of CPU at tt, so an hour of ECG takes about 12 minutes.
+
+``make ecg`` (``tools/ecg_record.py``) does exactly this with the synthetic ECG record of
+``tests/cases/synthetic_ecg.txt`` (64 s at 1 kS/s, written by ``tests/cases/synthetic_ecg.py``
+with named seeds), at each corner that ``make model-sweep`` left a run for. It compares the
+output with an ideal 98 Hz Butterworth lowpass of the same straight-line input
+(``fusedlowpass_measure.butterworth``, exact for such an input) and writes
+``doc/ecg_record.rst``, failed corners included. On commit f218466 the 64 s record took 6 to
+10 s of CPU at each corner. The rms error against the ideal filter is 115 uV at tt, where the
+model's cutoff is 100.3 Hz, and 427 to 590 uV at the other corners, whose cutoffs lie 7 to
+12 % from 98 Hz. The datasheet shows the table and a part of the record.

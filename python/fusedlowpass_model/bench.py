@@ -60,8 +60,7 @@ rusage time
 .end
 """
 
-TRANSCONDUCTOR = """\
-* model bench: one scp_transconductor on the bias tree, P stepped either way from O
+BIAS_TREE = """\
 .include {header}
 .include {netlist}
 .include {root}/cells/bias_tree.spice
@@ -70,7 +69,11 @@ VDD VDDG 0 {{vdd}}
 .include {root}/benches/common/ibias.inc
 XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
 .nodeset v(vtail)={{vdd-0.38}} v(vpfix)={{vdd-0.4}}
+"""
 
+TRANSCONDUCTOR = """\
+* model bench: one scp_transconductor on the bias tree, P stepped either way from O
+""" + BIAS_TREE + """
 * every port held at the core's operating level, P = NUP - VDOWN
 XDUT VDDG 0 VTAIL P O X scp_transconductor
 VUP NUP 0 {level} ac 1
@@ -106,15 +109,7 @@ rusage time
 
 FOLLOWER = """\
 * model bench: output_follower on the bias tree into the 1 pF sampling capacitor
-.include {header}
-.include {netlist}
-.include {root}/cells/bias_tree.spice
-
-VDD VDDG 0 {{vdd}}
-.include {root}/benches/common/ibias.inc
-XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
-.nodeset v(vtail)={{vdd-0.38}} v(vpfix)={{vdd-0.4}}
-
+""" + BIAS_TREE + """
 XDUT VDDG 0 VPFIX IN OUT output_follower
 VIN IN 0 {level} ac 1
 XCL OUT 0 cap_cmim w=25.8u l=25.8u

@@ -35,23 +35,27 @@ does not depend on where the input's DC sits.
 
 ## Results
 
-Every figure below was read from `build/signoff/fusedlowpass/spec/values.csv` of one run of
-`.ci/run` (`make check`) on a clean clone of commit 90ebe62, with an empty HOME and no
-`../shared` beside the clone, so that run's lock check had nothing to compare (`signoff lock`
-passed in the work tree). scp_transconductor and bias_mirror were simulated extracted from
-their drawn layout (capacitance only), and every other block from its schematic, with the
-schematic capacitors. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives
+Every figure below was read from one run of `.ci/run` (`make check`) on a clean clone of commit
+ee90e31, with an empty HOME and no `../shared` beside the clone, so that run's lock check had
+nothing to compare (`signoff lock` passed in the work tree). All three configurations ended in
+`SIGNOFF PASS`. The transistor figures come from the extracted layout of scp_transconductor and
+bias_mirror (capacitance only) with every other block from its schematic and the schematic
+capacitors. The model rows come from the Verilog-A model that the model bench fits from block
+runs at the same corner. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives
 wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fast_hot_wcs (ff,
-1.08 V, 70 C, wcs).
+1.08 V, 70 C, wcs). `doc/datasheet.rst` gives each figure at each corner.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.54 Hz | 87.32 Hz (fast_hot_wcs) and 111.53 Hz (slow_hot) | met |
+| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.54 Hz | 87.32 Hz (fast_hot_wcs) and 111.48 Hz (slow_hot) | met |
 | cutoff at the crossings (slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C) | 80 to 120 Hz | | 87.32 to 113.31 Hz | met |
-| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.96 Hz (fast_hot_wcs) to 113.13 Hz (slow_hot) | met |
+| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.96 Hz (fast_hot_wcs) to 113.07 Hz (slow_hot) | met |
 | output noise, 0.5 to 250 Hz | at most 40 uVrms | 21.66 uVrms | 23.47 uVrms (slow_hot) | met |
 | THD at 70 mVrms, 20 Hz | at most 1 % | 0.31 % | 0.48 % (slow_cold) | met |
 | THD at the crossings (fast_hot_wcs at 0 and 70 C) | at most 1 % | | 0.58 % (0 C) | met |
+| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
+| dynamic range, stretch | at least 70 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
+| model cutoff against the transistors' | at most 5 % | 0.19 % | 1.11 % (slow_hot, fast_hot_wcs) | met |
 | active analog power | at most 350 nW | 259.1 nW | (tt only) | met |
 | power-down VDDA current | at most 10 nA | | 2.46 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
 | wake-up, EN to OUT within 1 mV | at most 10 ms | 5.22 ms | 6.15 ms (slow_cold) | met |
@@ -65,20 +69,23 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 | mid-rail buffer phase margin, boost after release | at least 45 deg | 88.1 deg | 85.4 deg (slow_hot) | met |
 | precharge buffer phase margin | at least 45 deg | 90.9 deg | 90.6 deg (fast_hot) | met |
 | follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.08 and 1.32 V) | met |
+| sequencer bench, failed checks (RTL and gate netlist) | 0 | 0 | | met |
+| sequencer outputs unknown after reset (RTL and gate netlist) | 0 | 0 | | met |
+| routing violations after the stock flow | 0 | 0 | | met |
+| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | | 9.39 ns setup (slow), 0.134 ns hold (fast) | met |
 | supply rejection at 50 Hz, stretch | at least 40 dB | 9.80 dB | 9.72 dB (slow_hot) | missed, pending |
 | output offset, one sigma of 20 samples | reported | 0.50 mV | | measured |
-| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
-| dynamic range, stretch | at least 70 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
-| model cutoff against the transistors' | at most 5 % | 0.19 % | 1.11 % (slow_hot) | met |
 
-The three model rows are the exception: they come from `signoff sim` of the model bench at
-each locked corner on commit ee0081f, with the same cells extracted, and `doc/model.rst`
-gives their parts. `signoff/pending` lists every open row with its reason. The offset row is the one-sigma
-spread of V(OUT) minus V(VCM) over the samples. Its mean is the output follower's Vsg, by
-which OUT sits above the core's output by design. The same run took 3492 s of ngspice analysis
-time in all, the longest bench being wakeup (21 runs, 1891 s), and the whole of `.ci/run`
-took about 10 minutes of wall time on 8 cores. `doc/corners.rst` keeps the cutoff's spread
-budget and the table of `make crossings`.
+The three planted faults were each caught in the same run: swapped capacitors by the cutoff
+row, C2's plates on ground by the model's cutoff agreement, and a SETTLE count loaded one
+cycle long by the sequencer bench. The swapped quad gates of scp_transconductor were caught by
+its LVS. `signoff/pending` lists the one open row, the supply-rejection stretch row, with its
+reason. The offset row is the one-sigma spread of V(OUT) minus V(VCM) over the samples. Its mean
+is the output follower's Vsg, by which OUT sits above the core's output by design. The run took
+4620 s of ngspice and command analysis time in all (118 unit tests first), the longest bench
+being wakeup (21 runs, 2545 s), and the whole of `.ci/run` took 12 minutes 24 seconds of wall
+time on 8 cores. `doc/corners.rst` keeps the cutoff's spread budget and the table of
+`make crossings`, and `doc/model.rst` the model, its fit and its sweeps.
 
 ## Drawn cells
 
@@ -103,7 +110,7 @@ below it on its own VSS port, which the bias tree wires to its ground.
 Each cell has a configuration of its own (`signoff/CELL.toml`) with one row on that block
 alone. The transconductance row is set from the cutoff budget: 115 to 142 nS puts the cutoff in
 88 to 108 Hz with the nominal capacitors, so 80 to 120 Hz still holds with them 10 % off either
-way. The figures below are from the same `.ci/run` on commit 90ebe62, on the extracted layout
+way. The figures below are from the same `.ci/run` on commit ee90e31, on the extracted layout
 (capacitance only). Both cells end in `SIGNOFF PASS`, and in scp_transconductor the
 swapped-gate fault (`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
 
@@ -132,7 +139,9 @@ On a fresh machine of this kind (the tools listed below and the IHP kit in `$PDK
 | `make logic` | runs the sequencer's self-checking bench and reset test in Icarus, on the RTL and on a netlist that Yosys makes from it with the kit's standard cells |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and times the routed layout at the slow and fast corners, in about a minute and a half on two threads (the flow bench runs the same script) |
 | `make sampler` | records the error of a resetting 1 pF sampler against its acquisition time, outside CI (figures in the datasheet) |
-| `make model-sweep` | runs the Verilog-A model from 10 to 200 mVrms at 20 Hz at every locked corner, and the thd bench at slow_cold over the same amplitudes, outside CI (table in `doc/model_sweep.rst`) |
+| `make model-sweep` | runs the Verilog-A model from 10 to 200 mVrms at 20 Hz at every locked corner, and the thd bench at slow_cold over the same amplitudes, outside CI (table in `doc/model_sweep.rst`, curves in `doc/plots/thd_amplitude.png`) |
+| `make ecg` | drives the 64 s synthetic ECG record of `tests/cases/` through the model fitted at each corner by `make model-sweep`, against an ideal 98 Hz Butterworth, outside CI (table in `doc/ecg_record.rst`) |
+| `make plots` | redraws the datasheet's curves in `doc/plots/`: ac and noise at the five corners, the wake-up at tt and the cutoff against IBIAS |
 
 Every target first makes a virtual environment in `build/venv` from the system's `python3` and
 installs NumPy and KLayout's Python module there, so a stock system Python that refuses
@@ -144,9 +153,9 @@ the locked limits in `signoff/fusedlowpass.limits.toml`. Only a run whose last l
 `signoff/pending` lists every row, cell and fault that is still open, with its reason.
 
 The project also uses ngspice 45, OpenVAF (for the model), Icarus Verilog 13, NumPy, and OpenROAD-flow-scripts in
-`$FLOW_HOME` with Yosys (its built-in `read_slang`), OpenROAD and OpenSTA on the path. `make plots` redraws the
-datasheet's curves in `doc/plots/` from the ac and wakeup benches at tt, and installs
-Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/tolerance.rst`.
+`$FLOW_HOME` with Yosys (its built-in `read_slang`), OpenROAD and OpenSTA on the path. The
+targets that draw curves install Matplotlib into the same environment. `make tolerance`
+repeats the current-tolerance study of `doc/tolerance.rst`.
 
 ## Files
 
@@ -158,8 +167,8 @@ Matplotlib for it. `make tolerance` repeats the current-tolerance study of `doc/
 | `model/` | the Verilog-A model of the filter for OpenVAF (`doc/model.rst`) |
 | `layout/` | the layout script of the drawn cells, the LU.b and wide-metal spacing script, and the cell plots |
 | `benches/` | ngspice testbenches, one per bench of `signoff/fusedlowpass.toml`, shared sources in `benches/common/`, and the sequencer's testbenches and their script in `benches/logic/` |
-| `python/fusedlowpass_measure/` | THD, settling, tone-gain, noise-share and dynamic-range measurements that the benches use |
+| `python/fusedlowpass_measure/` | THD, settling, tone-gain, noise-share and dynamic-range measurements that the benches use, and the ideal Butterworth reference |
 | `python/fusedlowpass_model/` | the model bench: block runs, the fit of the model's parameters, and the model's sweeps |
-| `tests/` | unit tests (`tests/python/`), their input files (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `tools/` | the abstol study, the analysis-time table of CI, the datasheet's plots and the model's amplitude sweep |
-| `doc/` | design review, design failures, tolerance study, cutoff spread over corners, the model, datasheet, and its plots in `doc/plots/` (generated by `tools/plot_datasheet.py`, the drawn cells' by `layout/plot_cells.py`); `doc/model_sweep.rst` is generated by `tools/model_sweep.py` |
+| `tests/` | unit tests (`tests/python/`), their input files and the synthetic ECG record with its generator (`tests/cases/`), and the planted faults (`tests/faults/`) |
+| `tools/` | the abstol study, the analysis-time table of CI, the datasheet's plots and its table at each corner, the model's amplitude sweep and the ECG record's run |
+| `doc/` | design review, design failures, tolerance study, cutoff spread over corners, the model, datasheet, and its plots in `doc/plots/` (generated by `tools/plot_datasheet.py`, the drawn cells' by `layout/plot_cells.py`); `doc/characteristics.rst` is generated by `tools/datasheet_tables.py`, `doc/model_sweep.rst` by `tools/model_sweep.py` and `doc/ecg_record.rst` by `tools/ecg_record.py` |

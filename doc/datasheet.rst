@@ -169,8 +169,9 @@ Interface rules
   of at least 50 us (see Notes for the ADC).
 * The ADC's 1 pF samples the follower's wideband noise as well as the filter's band. The noise
   bench integrates the output noise up to 100 MHz, past the follower's pole, which gives the
-  noise that the held charge carries (about 99 uVrms at tt, from .noise of the static ON state;
-  ngspice has no periodic noise analysis, so this is an estimate).
+  noise that the held charge carries: about 99 uVrms at tt, or 0.1 fC rms (620 electrons) on
+  1 pF, and up to 110 uVrms at fast_hot. This comes from .noise of the static ON state, and
+  since ngspice has no periodic noise analysis it is an estimate.
 
 Electrical characteristics
 --------------------------

@@ -135,6 +135,12 @@ Time step at CHARGE entry
   depending on where ngspice put its steps around the co-simulation's events. Fix: a tighter
   charge tolerance (chgtol) in the sequencer include.
 
+Clock root in the detailed router
+  With the flow's default wider spacing on the clock tree's root nets, CLK ran into the supply
+  via stack beside its pin, and the detailed router sat on one spacing violation for about
+  170 s before it reached zero. Fix: the tree is built with ``-apply_ndr none``, and routing
+  converges in about 15 s with the same slacks (``make flow``).
+
 Floor of the tone measurement
   A -120 dB floor in the tone measurement was below the interpolation error that one tone
   leaks into the other's bin. Fix: the floor is -80 dB.

@@ -299,6 +299,14 @@ Area
 
 The capacitors take nearly nine tenths of the drawn area. The other blocks are not drawn yet.
 
+.. figure:: plots/scp_transconductor.png
+
+   scp_transconductor as drawn by the layout script (``make cell-plots``)
+
+.. figure:: plots/bias_mirror.png
+
+   bias_mirror as drawn by the layout script (``make cell-plots``)
+
 Sequencer implementation
 ------------------------
 

@@ -6,7 +6,7 @@
 module fusedlowpass_model(in, out, vss);
     inout in, out, vss;
     electrical in, out, vss;
-    electrical va, vb, vc, vo;
+    electrical va, vb, vc, vo, drive;
 
     // transconductors, all four alike
     parameter real gm = 131e-9 from (0:inf);
@@ -16,6 +16,10 @@ module fusedlowpass_model(in, out, vss);
     parameter real noise_o_corner = 0 from [0:inf);
     parameter real noise_x_white = 0 from [0:inf);
     parameter real noise_x_corner = 0 from [0:inf);
+
+    // VCM's own noise, which reaches IN through the front end
+    parameter real reference_noise_white = 0 from [0:inf);
+    parameter real reference_noise_corner = 0 from [0:inf);
 
     // capacitors
     parameter real c1 = 295e-12 from (0:inf);
@@ -34,10 +38,14 @@ module fusedlowpass_model(in, out, vss);
     analog begin
         // Each follower puts limit tanh(...) into O and the same current out of X.
         limit = gm * linear_range;
-        in_va = limit * tanh((V(in, vss) - V(va, vss) - input_offset) / linear_range);
+        in_va = limit * tanh((V(drive, vss) - V(va, vss) - input_offset) / linear_range);
         rep_vc = limit * tanh((V(vo, vss) - V(vc, vss) - input_offset) / linear_range);
         c2_vb = limit * tanh((V(vc, vss) - V(vb, vss) - input_offset) / linear_range);
         out_vo = limit * tanh((V(va, vss) - V(vo, vss) - input_offset) / linear_range);
+
+        // The input is referred to VCM, so VCM's noise adds to IN ahead of XIN.
+        V(drive, in) <+ white_noise(reference_noise_white, "reference_white")
+                        + flicker_noise(reference_noise_white * reference_noise_corner, 1, "reference_flicker");
 
         // XIN: P = IN, O = VA, X = VC
         I(vss, va) <+ in_va;

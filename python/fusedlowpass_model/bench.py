@@ -55,6 +55,13 @@ let gain=db(v(out)/v(in))
 meas ac passband_db find gain at=1
 let edge=passband_db-3
 meas ac cutoff_hz when gain=edge
+
+* VCM's own noise, which the front end carries onto IN
+noise v(vcm) vsig dec 20 0.5 250
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata {reference_noise} onoise_spectrum
 rusage time
 .endc
 .end
@@ -271,7 +278,7 @@ def measure(argv):
     common = {"header": header, "netlist": netlist, "root": ROOT}
 
     # transistor macro: cutoff and the core's levels
-    values = simulate(folder, "macro_ac", MACRO_AC.format(**common))
+    values = simulate(folder, "macro_ac", MACRO_AC.format(**common, reference_noise=fit.REFERENCE_NOISE))
     transistor_cutoff, vcm, core_output = need(values, ["cutoff_hz", "vcm_v", "core_output_v"], "macro_ac")
 
     # block runs at the core's output level

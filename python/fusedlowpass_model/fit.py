@@ -16,6 +16,7 @@ TRANSCONDUCTOR_NOISE_X = "transconductor_noise_x.dat"
 FOLLOWER_DC = "follower_dc.dat"
 FOLLOWER_NOISE = "follower_noise.dat"
 CAPACITORS = "capacitors.dat"
+REFERENCE_NOISE = "reference_noise.dat"
 
 # The tanh is fitted where the current stays within this share of its limit. That covers the
 # swing of XOUT at 1% THD (about 0.65 of the limit), and beyond it the quad's devices leave
@@ -209,6 +210,9 @@ def fit_folder(folder, reference):
     spectrum = Record.read(folder / FOLLOWER_NOISE, scale="frequency")
     follower_white, follower_corner = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"))
 
+    spectrum = Record.read(folder / REFERENCE_NOISE, scale="frequency")
+    reference_white, reference_corner = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"))
+
     capacitors = Record.read(folder / CAPACITORS, scale="frequency")
     return {
         "gm": gm,
@@ -218,6 +222,8 @@ def fit_folder(folder, reference):
         "noise_o_corner": noise["o"][1],
         "noise_x_white": noise["x"][0],
         "noise_x_corner": noise["x"][1],
+        "reference_noise_white": reference_white,
+        "reference_noise_corner": reference_corner,
         "c1": capacitance(capacitors, "c1"),
         "c2": capacitance(capacitors, "c2"),
         "follower_offset": follower_offset,
@@ -240,6 +246,8 @@ def figures(parameters):
         ("noise_o_corner_hz", p["noise_o_corner"]),
         ("noise_x_white_fa", math.sqrt(p["noise_x_white"]) * 1e15),
         ("noise_x_corner_hz", p["noise_x_corner"]),
+        ("reference_noise_white_nv", math.sqrt(p["reference_noise_white"]) * 1e9),
+        ("reference_noise_corner_hz", p["reference_noise_corner"]),
         ("c1_pf", p["c1"] * 1e12),
         ("c2_pf", p["c2"] * 1e12),
         ("follower_offset_mv", p["follower_offset"] * 1e3),

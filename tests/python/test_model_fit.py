@@ -47,7 +47,7 @@ def write_runs(folder, gm=GM, linear_range=RANGE, complement=1.0):
         write(folder / name, {"v-sweep": numpy.abs(drive[part][order]), "v(p)": p, "v(o)": numpy.full_like(p, LEVEL),
                               "i(vo)": current[part][order], "i(vx)": -complement * current[part][order]})
     for name, white, corner in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4), (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0),
-                                (fit.FOLLOWER_NOISE, 2.8e-13, 50.0)):
+                                (fit.FOLLOWER_NOISE, 2.8e-13, 50.0), (fit.REFERENCE_NOISE, 9.0e-14, 20.0)):
         frequency, density = spectrum(white, corner)
         write(folder / name, {"frequency": frequency, "onoise_spectrum": density})
     inputs = numpy.linspace(LEVEL - 0.1, LEVEL + 0.1, 21)
@@ -181,6 +181,8 @@ class FolderTest(unittest.TestCase):
         self.assertAlmostEqual(p["follower_offset"], 0.265, delta=1e-6)
         self.assertAlmostEqual(p["follower_noise_white"] / 2.8e-13, 1, delta=1e-4)
         self.assertAlmostEqual(p["follower_noise_corner"], 50.0, delta=1e-2)
+        self.assertAlmostEqual(p["reference_noise_white"] / 9.0e-14, 1, delta=1e-4)
+        self.assertAlmostEqual(p["reference_noise_corner"], 20.0, delta=1e-2)
 
     def test_command_prints_figures_and_instance(self):
         instance = self.folder / "fit.inc"
@@ -201,7 +203,8 @@ class FolderTest(unittest.TestCase):
             fit.fit_folder(self.folder, LEVEL)
 
     def test_missing_run_fails(self):
-        for name in (fit.TRANSCONDUCTOR_UP, fit.TRANSCONDUCTOR_NOISE_X, fit.FOLLOWER_DC, fit.CAPACITORS):
+        for name in (fit.TRANSCONDUCTOR_UP, fit.TRANSCONDUCTOR_NOISE_X, fit.FOLLOWER_DC, fit.CAPACITORS,
+                     fit.REFERENCE_NOISE):
             with self.subTest(name=name):
                 write_runs(self.folder)
                 (self.folder / name).unlink()
@@ -213,7 +216,7 @@ class FolderTest(unittest.TestCase):
 
     def test_garbled_run_fails(self):
         for case in ("garbled_number.dat", "short_row.dat", "binary.dat", "empty.dat", "nan_value.dat"):
-            for name in (fit.TRANSCONDUCTOR_DOWN, fit.FOLLOWER_NOISE, fit.CAPACITORS):
+            for name in (fit.TRANSCONDUCTOR_DOWN, fit.FOLLOWER_NOISE, fit.CAPACITORS, fit.REFERENCE_NOISE):
                 with self.subTest(case=case, name=name):
                     write_runs(self.folder)
                     shutil.copy(CASES / case, self.folder / name)

@@ -319,3 +319,12 @@ Transconductance fitted over the whole sweep
   current stays within 75% of its limit, which covers the swing of XOUT at 1% THD. The fitted
   Gm is then within 0.8% of the slope at the operating point at every locked corner (model
   bench on commit ee0081f).
+
+Model noise short of the transistors'
+  The first model had noise sources only on the four transconductors and the follower, and its
+  output noise was 18.67 uVrms at tt against 21.66 uVrms from the noise bench, so its dynamic
+  range read about 1 dB high. The missing part was VCM's own noise, which the bench's input
+  follows and the mid-rail buffer makes (a fifth of the output noise power at tt). Fix: the
+  model bench takes .noise of VCM from the transistor macro at the corner, and the model puts
+  that noise in series with IN. Its output noise is now 2 to 4% under the transistors' at every
+  corner (model bench on commit 1016f30).

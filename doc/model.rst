@@ -57,7 +57,9 @@ as a Norton source of 1 uS, so its noise can be written as a current. Each follo
 and a flicker noise current at O (``white_noise`` and ``flicker_noise``, S = S_w (1 + f_c / f)),
 and XIN has an independent one of its own at X, since the devices that set the current at X
 are not those at O. The X outputs of the other three go to VSS, where their noise does not
-count. The model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
+count. The front end refers its output to VCM, so VCM's own noise rides on IN. The model
+puts it in series with IN ahead of XIN as a voltage noise (white and flicker again). The
+model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
 ``idtmod`` or ``absdelay``.
 
 .. list-table::
@@ -99,6 +101,10 @@ count. The model is continuous in time and uses no ``cross``, ``timer``, ``trans
      - V2/Hz, Hz
      - the follower's output noise and its flicker corner
      - follower .noise
+   * - reference_noise_white, reference_noise_corner
+     - V2/Hz, Hz
+     - VCM's noise, in series with IN, and its flicker corner
+     - the transistor macro's .noise of VCM
    * - follower_conductance
      - S
      - conductance of the Norton source (default 1 uS)
@@ -130,6 +136,10 @@ node voltages are read, never a device inside a drawn cell.
    * - follower
      - output_follower into 1 pF, IN swept 0.1 V either way; then .noise of OUT
      - a straight line, read at V_ref; white plus flicker
+   * - VCM noise
+     - the whole transistor macro in the ON state, as in the ac bench; .noise of VCM, 0.5 to
+       250 Hz
+     - white plus flicker
    * - capacitors
      - the XCA plates of biquad_core on one source and the XCB plates on another, ac at 50, 125
        and 200 Hz, with the corner's cap_cmim model
@@ -197,7 +207,8 @@ Results
 
 From ``signoff sim signoff/fusedlowpass.toml model --corner CORNER --samples 0`` at each locked
 corner on commit ee0081f, scp_transconductor and bias_mirror extracted, every other block from
-its schematic. The transistors' THD at 70 mVrms is the thd bench in the CI run of commit
+its schematic. The noise and dynamic-range rows, and VCM's noise, are from the same command on
+commit 1016f30, which added VCM's noise to the model and changed nothing else. The transistors' THD at 70 mVrms is the thd bench in the CI run of commit
 90ebe62.
 
 .. list-table::
@@ -234,17 +245,23 @@ its schematic. The transistors' THD at 70 mVrms is the thd bench in the CI run o
      - 154.4
      - 115.2
    * - Model output noise, 0.5 to 250 Hz (uVrms)
-     - 18.67
-     - 17.67
-     - 20.16
-     - 20.62
-     - 19.48
+     - 21.10
+     - 20.24
+     - 22.43
+     - 22.88
+     - 22.10
+   * - Transistor output noise, noise bench (uVrms)
+     - 21.66
+     - 20.68
+     - 23.27
+     - 23.47
+     - 22.83
    * - Dynamic range (dB), limit 62, stretch 70
-     - 76.0
-     - 74.6
-     - 77.4
-     - 77.5
-     - 75.4
+     - 75.0
+     - 73.4
+     - 76.5
+     - 76.6
+     - 74.3
    * - Model THD at 70 mVrms (%)
      - 0.306
      - 0.501
@@ -299,6 +316,12 @@ its schematic. The transistors' THD at 70 mVrms is the thd bench in the CI run o
      - 90.2, 5.0
      - 91.7, 5.7
      - 89.9, 5.0
+   * - VCM noise (nV/rtHz), corner (Hz)
+     - 810, 7.4
+     - 860, 6.4
+     - 768, 8.9
+     - 753, 10.3
+     - 922, 6.2
    * - Follower noise (nV/rtHz), corner (Hz)
      - 533, 50
      - 504, 54
@@ -307,15 +330,14 @@ its schematic. The transistors' THD at 70 mVrms is the thd bench in the CI run o
      - 582, 45
 
 Both rows of the model hold at every locked corner, the stretch row included: the dynamic
-range is at least 74.6 dB (slow_cold), and the cutoff error at most 1.11%. The 1% THD
+range is at least 73.4 dB (slow_cold), and the cutoff error at most 1.11%. The 1% THD
 amplitude is lowest at slow_cold, where V_L is smallest (the thermal voltage is lowest) and the
 cutoff is low, so XOUT works furthest into its tanh at 20 Hz.
 
-The model's noise leaves out what lies outside the core and the follower: the mid-rail
-buffer's share of VCM, which the bench's input follows, and the bench's IBIAS mirror. At tt
-the noise bench gives 21.66 uVrms for the whole macro (CI run of commit 90ebe62) against the
-model's 18.67 uVrms. Over the transistors' noise the tt dynamic range would be 74.7 dB, still
-above the stretch row. The model also has no headroom limit, no even-order distortion and no
+The model's output noise lies 2 to 4% under the transistors' at every corner (noise bench, CI
+run of commit ee90e31). What it leaves out is the bench's IBIAS mirror, whose noise reaches the
+core through the bias tree, and the small parts of the switches and the precharge buffer. The
+model also has no headroom limit, no even-order distortion and no
 stop-band floor (see the datasheet's frequency response), and it does not model power-down or
 wake-up.
 

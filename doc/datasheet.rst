@@ -333,7 +333,7 @@ both corners use the same parasitics.
      - 5 ns output delay for the level shifters and buffers on VDDA, 10 fF load
 
 The figures below come from ``make flow`` on commit 1223b24, on the routed layout. The flow
-bench in ``.ci/run`` on commit ee90e31 gave the same violation count and slacks.
+bench in ``.ci/run`` on commit f1b90b7 gave the same violation count and slacks.
 
 .. list-table::
    :header-rows: 1

@@ -335,7 +335,7 @@ amplitude is lowest at slow_cold, where V_L is smallest (the thermal voltage is 
 cutoff is low, so XOUT works furthest into its tanh at 20 Hz.
 
 The model's output noise lies 2 to 4% under the transistors' at every corner (noise bench, CI
-run of commit ee90e31). What it leaves out is the bench's IBIAS mirror, whose noise reaches the
+runs of commits ee90e31 and f1b90b7). What it leaves out is the bench's IBIAS mirror, whose noise reaches the
 core through the bias tree, and the small parts of the switches and the precharge buffer. The
 model also has no headroom limit, no even-order distortion and no
 stop-band floor (see the datasheet's frequency response), and it does not model power-down or

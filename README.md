@@ -36,7 +36,7 @@ does not depend on where the input's DC sits.
 ## Results
 
 Every figure below was read from one run of `.ci/run` (`make check`) on a clean clone of commit
-ee90e31, with an empty HOME and no `../shared` beside the clone, so that run's lock check had
+f1b90b7, with an empty HOME and no `../shared` beside the clone, so that run's lock check had
 nothing to compare (`signoff lock` passed in the work tree). All three configurations ended in
 `SIGNOFF PASS`. The transistor figures come from the extracted layout of scp_transconductor and
 bias_mirror (capacitance only) with every other block from its schematic and the schematic
@@ -53,8 +53,8 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 | output noise, 0.5 to 250 Hz | at most 40 uVrms | 21.66 uVrms | 23.47 uVrms (slow_hot) | met |
 | THD at 70 mVrms, 20 Hz | at most 1 % | 0.31 % | 0.48 % (slow_cold) | met |
 | THD at the crossings (fast_hot_wcs at 0 and 70 C) | at most 1 % | | 0.58 % (0 C) | met |
-| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
-| dynamic range, stretch | at least 70 dB | 76.0 dB | 74.6 dB (slow_cold) | met |
+| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 75.0 dB | 73.4 dB (slow_cold) | met |
+| dynamic range, stretch | at least 70 dB | 75.0 dB | 73.4 dB (slow_cold) | met |
 | model cutoff against the transistors' | at most 5 % | 0.19 % | 1.11 % (slow_hot, fast_hot_wcs) | met |
 | active analog power | at most 350 nW | 259.1 nW | (tt only) | met |
 | power-down VDDA current | at most 10 nA | | 2.46 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
@@ -82,8 +82,8 @@ cycle long by the sequencer bench. The swapped quad gates of scp_transconductor 
 its LVS. `signoff/pending` lists the one open row, the supply-rejection stretch row, with its
 reason. The offset row is the one-sigma spread of V(OUT) minus V(VCM) over the samples. Its mean
 is the output follower's Vsg, by which OUT sits above the core's output by design. The run took
-4620 s of ngspice and command analysis time in all (118 unit tests first), the longest bench
-being wakeup (21 runs, 2545 s), and the whole of `.ci/run` took 12 minutes 24 seconds of wall
+3757 s of ngspice and command analysis time in all (118 unit tests first), the longest bench
+being wakeup (21 runs, 1889 s), and the whole of `.ci/run` took 10 minutes 16 seconds of wall
 time on 8 cores. `doc/corners.rst` keeps the cutoff's spread budget and the table of
 `make crossings`, and `doc/model.rst` the model, its fit and its sweeps.
 
@@ -110,7 +110,7 @@ below it on its own VSS port, which the bias tree wires to its ground.
 Each cell has a configuration of its own (`signoff/CELL.toml`) with one row on that block
 alone. The transconductance row is set from the cutoff budget: 115 to 142 nS puts the cutoff in
 88 to 108 Hz with the nominal capacitors, so 80 to 120 Hz still holds with them 10 % off either
-way. The figures below are from the same `.ci/run` on commit ee90e31, on the extracted layout
+way. The figures below are from the same `.ci/run` on commit f1b90b7, on the extracted layout
 (capacitance only). Both cells end in `SIGNOFF PASS`, and in scp_transconductor the
 swapped-gate fault (`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
 

@@ -366,7 +366,8 @@ Amplitude sweep
 ``make model-sweep`` runs the model bench at each locked corner, then the left model over 10 to
 200 mVrms, and the thd bench at slow_cold over the same amplitudes, with
 ``signoff sim records/records.toml thd --corner slow_cold --samples 0 --at signal_rms=...``. It
-writes the table below, failed runs included.
+writes the table below, failed runs included. The table predates VCM's noise in the model
+(commit 1016f30), which no transient carries, so it holds for the model as it is now.
 
 .. include:: model_sweep.rst
 

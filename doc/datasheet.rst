@@ -65,8 +65,8 @@ Pins
      - filter input, DC within 100 mV of VCM, from a source of up to 100 kOhm
    * - OUT
      - output
-     - filter output for a 1 pF sampling capacitor, one PMOS Vsg (267 mV at tt) above the
-       core's output
+     - filter output for a 1 pF sampling capacitor, one PMOS Vsg above the core's output
+       (OUT sits 267 mV above VCM at tt, power bench of the run that the tables name)
    * - VCM
      - output
      - mid-rail reference, VDDA/3, for the front end; no DC load
@@ -193,7 +193,8 @@ any VDDA ripple reaches the output. Taking OUT against VCM helps little, because
 ripple through the filter, which at 50 Hz shifts its phase by about 45 degrees, so OUT and VCM no
 longer move together. The 40 dB stretch goal is not met.
 
-The noise bench's post script splits the output noise power by block and device kind. At tt the
+The noise bench's post script splits the output noise power by block and device kind. At tt, in
+the run that the tables name, the
 core's PMOS pairs give about 31 %, its NMOS mirror stacks 12 %, the bias tree 28 % (mostly the
 PMOS diodes on VTAIL and VPFIX), the mid-rail buffer 20 % (11 % from its resistor divider), the
 output follower 4 % and the bench's IBIAS mirror 5 %. Flicker noise makes up 32 % of the total.

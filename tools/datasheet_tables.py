@@ -8,12 +8,13 @@ import argparse
 import csv
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from fusedlowpass_measure.record import printed_figures  # noqa: E402
+
 CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_hot_wcs"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
 
 EXTRACTED = "extracted"
 MODEL = "model"
@@ -66,14 +67,7 @@ def fail(message):
 
 def figures(folder):
     """Every 'name = value' that the runs in one folder printed."""
-    found = {}
-    logs = sorted(folder.glob("*.log"))
-    if not logs:
-        return found
-    for log in logs:
-        for name, value in FIGURE.findall(log.read_text(errors="replace")):
-            found.setdefault(name, float(value))
-    return found
+    return printed_figures("".join(log.read_text(errors="replace") for log in sorted(folder.glob("*.log"))))
 
 
 def cell(value, digits):

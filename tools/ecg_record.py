@@ -17,7 +17,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from fusedlowpass_measure import butterworth  # noqa: E402
-from fusedlowpass_measure.record import MeasureError, Record  # noqa: E402
+from fusedlowpass_measure.record import MeasureError, Record, printed_figures  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_hot_wcs"]
 RECORD = ROOT / "tests/cases/synthetic_ecg.txt"
@@ -67,10 +67,10 @@ def read_record():
 
 
 def figure(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not match:
-        raise RecordError(f"the model bench printed no {name}")
-    return float(match.group(1))
+    found = printed_figures(log)
+    if name not in found:
+        raise RecordError(f"no {name} was printed")
+    return found[name]
 
 
 def run_corner(corner, folder, time, values):
@@ -90,7 +90,10 @@ def run_corner(corner, folder, time, values):
     (work / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
         raise RecordError(f"ngspice failed, see {work / 'run.log'}")
-    cpu = figure(result.stdout, r"Total analysis time \(seconds\)")
+    cpu = re.search(r"^Total analysis time \(seconds\) = (\S+)", result.stdout, re.MULTILINE)
+    if not cpu:
+        raise RecordError(f"ngspice printed no analysis time, see {work / 'run.log'}")
+    cpu = float(cpu[1])
 
     simulated = Record.read(work / "ecg.dat")
     # The source must be the record's straight lines at every time point that ngspice took.

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
-from fusedlowpass_measure.record import MeasureError, Record  # noqa: E402
+from fusedlowpass_measure.record import MeasureError, Record, printed_figures  # noqa: E402
 
 RUNS = pathlib.Path("build/plots")
 OUT = pathlib.Path("doc/plots")
@@ -41,10 +41,10 @@ def figure_from_log(path, name):
         text = path.read_text()
     except OSError as error:
         sys.exit(f"Error: {path}: {error}")
-    match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-    if not match:
+    found = printed_figures(text)
+    if name not in found:
         sys.exit(f"Error: {path}: no line for {name}")
-    return float(match.group(1))
+    return found[name]
 
 
 def save(fig, name, source):

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -11,9 +12,19 @@ import numpy
 # least swing, in volts, that a column needs to count as a logic signal
 LOGIC_SWING = 0.5
 
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])", re.M)
+
 
 class MeasureError(Exception):
     """A record or a result that no figure can be taken from."""
+
+
+def printed_figures(text):
+    """{name: value} of the 'name = number' lines that a deck or script printed, the first of each name."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        found.setdefault(name, float(value))
+    return found
 
 
 class Record:

@@ -10,11 +10,27 @@ import numpy
 from .support import CASES, ROOT, run_main, write_record
 
 from fusedlowpass_measure import settling, thd, tones
-from fusedlowpass_measure.record import (MeasureError, Record, common_period, phasor, resample, rising_edges,
-                                         whole_periods)
+from fusedlowpass_measure.record import (MeasureError, Record, common_period, phasor, printed_figures, resample,
+                                         rising_edges, whole_periods)
 
 BROKEN = ["empty.dat", "header_only.dat", "one_row.dat", "garbled_number.dat", "short_row.dat", "nan_value.dat",
           "time_backwards.dat", "no_header.dat", "binary.dat"]
+
+
+class PrintedFiguresTest(unittest.TestCase):
+    def test_meas_print_and_post_lines(self):
+        text = ("cutoff_hz           =  1.777110e+02\n"
+                "stopband_peak_db    =  -3.505291e+01 at=  1.000000e+03\n"
+                "psrr_50hz_db = 9.8048956992e+00\n"
+                "thd_percent = 0.31\n"
+                "Total analysis time (seconds) = 1.64723\n"
+                "vcm_v = 0.4002\nvcm_v = 0.5\n")
+        self.assertEqual(printed_figures(text), {"cutoff_hz": 177.711, "stopband_peak_db": -35.05291,
+                                                 "psrr_50hz_db": 9.8048956992, "thd_percent": 0.31, "vcm_v": 0.4002})
+
+    def test_words_and_vectors_are_not_figures(self):
+        text = "gain = db(v(out))\nnoise = nan\nratio = 1.2.3\ncount = 7abc\n"
+        self.assertEqual(printed_figures(text), {})
 
 
 class ReadTest(unittest.TestCase):

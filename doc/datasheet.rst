@@ -6,7 +6,7 @@ of a wearable sensor, built as a power-gated analog hard macro on IHP SG13G2. It
 front-end amplifier's output, referred to the VCM pin that it provides, and drives the 1 pF
 sampling capacitor of the ADC. It draws about 260 nW from a 1.08 to 1.32 V supply, and a
 wake-up sequencer on the digital supply brings it from power-down to a settled output in under
-7 ms.
+7 ms (see Electrical characteristics for the run and the view of each figure).
 
 Design
 ------
@@ -298,7 +298,9 @@ Area
      - 18
      - 295374
 
-The capacitors take nearly nine tenths of the drawn area. The other blocks are not drawn yet.
+The cells' areas are those of the drawn layout in the run that the characteristics name, and
+the plates' area is their drawn size times their count. The capacitors take nearly nine tenths
+of the drawn area. The other blocks are not drawn yet.
 
 .. figure:: plots/scp_transconductor.png
 

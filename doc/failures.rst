@@ -138,8 +138,16 @@ Time step at CHARGE entry
 Clock root in the detailed router
   With the flow's default wider spacing on the clock tree's root nets, CLK ran into the supply
   via stack beside its pin, and the detailed router sat on one spacing violation for about
-  170 s before it reached zero. Fix: the tree is built with ``-apply_ndr none``, and routing
-  converges in about 15 s with the same slacks (``make flow``).
+  170 s before it reached zero (``make flow`` before commit 1223b24). Fix: the tree is built with
+  ``-apply_ndr none``, and routing converges in about 15 s with the same slacks (``make flow``
+  on commit 1223b24).
+
+Kit cell models in Icarus
+  Icarus 13 stops on the specify blocks of the kit's standard-cell models (ifnone with an
+  edge-sensitive path), so the gate-level sequencer bench and reset test could not compile.
+  Those blocks also drive the delayed copies of the flops' inputs. Fix: the logic bench writes
+  a copy of the models without the specify blocks into its run folder and ties each delayed
+  input to its pin, and fails if the models ever change shape.
 
 Floor of the tone measurement
   A -120 dB floor in the tone measurement was below the interpolation error that one tone
@@ -147,6 +155,13 @@ Floor of the tone measurement
 
 Benches
 -------
+
+Input check of the ECG run
+  The first run of ``make ecg`` (commit f218466) compared the simulated source with the record at
+  the record's own sample times and failed at every corner by up to 0.45 mV. ngspice's time
+  points do not fall on the samples, so interpolating its output there cuts the corners of the
+  straight-line input at each QRS edge. Fix: the record's straight lines are evaluated at
+  ngspice's time points instead, and they agree within 1 uV.
 
 Temperature in a control section
   The bias deck used ``temper`` inside ``.control``, where ngspice does not know it. Fix: a
@@ -302,7 +317,7 @@ Model
 
 False states in the transconductor sweep
   The first fit swept P from 0.2 to 0.6 V in one dc sweep with O held at 0.4 V (tt, drawn
-  cells extracted). At two points near P - O = +0.1 V the port current jumped to 14.6 nA, above
+  cells extracted, runs of the first fit before commit ee0081f, not kept). At two points near P - O = +0.1 V the port current jumped to 14.6 nA, above
   the half tail, while X carried almost nothing. With P above O the pair's mirrors are starved,
   Newton stalls, and ngspice falls back to a transient operating point whose default 10 us
   leaves the mirror nodes far from their DC levels. Steps of 1 mV gave seven such points, and
@@ -313,7 +328,8 @@ False states in the transconductor sweep
 
 Transconductance fitted over the whole sweep
   A least-squares tanh over P - O of -0.2 to +0.2 V gave 137.5 nS, 4.6% above the local slope of
-  131.5 nS at the operating point (tt), which alone would use most of the 5% allowed for the
+  131.5 nS at the operating point (tt, drawn cells extracted, a run before commit ee0081f, not
+  kept), which alone would use most of the 5% allowed for the
   cutoff. Beyond about 0.8 of its limit the quad's current falls short of a tanh, because the
   devices that carry the whole tail leave saturation. Fix: the tanh is fitted only where the
   current stays within 75% of its limit, which covers the swing of XOUT at 1% THD. The fitted
@@ -322,7 +338,8 @@ Transconductance fitted over the whole sweep
 
 Model noise short of the transistors'
   The first model had noise sources only on the four transconductors and the follower, and its
-  output noise was 18.67 uVrms at tt against 21.66 uVrms from the noise bench, so its dynamic
+  output noise was 18.67 uVrms at tt (model bench on commit ee0081f) against 21.66 uVrms from
+  the noise bench (.ci/run on commit ee90e31, drawn cells extracted), so its dynamic
   range read about 1 dB high. The missing part was VCM's own noise, which the bench's input
   follows and the mid-rail buffer makes (a fifth of the output noise power at tt). Fix: the
   model bench takes .noise of VCM from the transistor macro at the corner, and the model puts

@@ -118,7 +118,8 @@ bench makes at the corner through signoff's header and netlist, with scp_transco
 bias_mirror extracted from their drawn layout. Each block takes its tail or source current
 from the real bias tree (``cells/bias_tree.spice``) fed by the bench's IBIAS mirror
 (``benches/common/ibias.inc``), and sits at the level of the core's output, which the
-macro's own operating point gives at the same corner (0.403 V at tt). Only port currents and
+macro's own operating point gives at the same corner (0.403 V at tt, model bench on commit
+ee0081f). Only port currents and
 node voltages are read, never a device inside a drawn cell.
 
 .. list-table::
@@ -153,7 +154,8 @@ instance name rather than by the nodes they sit on, so the model keeps the desig
 when a wiring slip moves a plate. That is what the planted fault
 ``tests/faults/c2_plates_on_ground.patch`` relies on.
 
-The fitted limit Gm V_L comes out 8 to 12% above the current at the ends of the sweep, since
+The fitted limit Gm V_L comes out 8 to 12% above the current at the ends of the sweep over the
+locked corners (model bench on commit ee0081f, drawn cells extracted), since
 the quad's current falls short of a tanh once its devices carry most of the tail. The fit
 checks that the ratio stays within 0.85 to 1.3.
 
@@ -199,7 +201,8 @@ log scales (``fusedlowpass_measure.dynamic_range``). Its main figures are these.
      - the model's THD at each input amplitude of the sweep
      -
 
-It takes 5 to 22 s of CPU at a corner, most of it in the transconductor sweep, and prints that
+It takes 5 to 22 s of CPU at a corner (``signoff sim`` on commit ee0081f) and 65 s over the
+five corners in the CI run of commit f1b90b7, most of it in the transconductor sweep, and prints that
 time in the form of ngspice's ``rusage``, so ``tools/bench_time.py`` counts it.
 
 Results
@@ -341,8 +344,9 @@ model also has no headroom limit, no even-order distortion and no
 stop-band floor (see the datasheet's frequency response), and it does not model power-down or
 wake-up.
 
-The transient's accuracy was checked at tt by tightening reltol to 1e-6 with abstol 1e-16, and
-separately the largest step from 20 us to 5 us. THD at 10, 30, 70, 140 and 200 mVrms, the
+The transient's accuracy was checked at tt, in runs made while the bench was written and not
+kept in the repository, by tightening reltol to 1e-6 with abstol 1e-16, and separately the
+largest step from 20 us to 5 us. THD at 10, 30, 70, 140 and 200 mVrms, the
 cutoff and the noise moved by less than 0.01%.
 
 Planted fault
@@ -371,7 +375,8 @@ writes the table below, failed runs included. The table predates VCM's noise in 
 
 .. include:: model_sweep.rst
 
-At slow_cold the model and the transistors agree within 5% from 30 to 140 mVrms, and the 1%
+In that table (``make model-sweep`` on commit f218466, model and extracted transistors), at
+slow_cold the model and the transistors agree within 5% from 30 to 140 mVrms, and the 1%
 point falls at about 95 mVrms in both. Below 30 mVrms the transistors read up to twice the
 model's THD (0.015% against 0.009% at 10 mVrms), because the quad is not exactly symmetric
 and gives second harmonic, which a tanh cannot. At 200 mVrms the transistors read 6.4%
@@ -405,8 +410,7 @@ kit. For example, with a two-column file of time and input voltage about VCM in 
    .end
 
 VCM should be the ``vcm_v`` figure that the bench printed at that corner. A PWL source
-(``VREC NS NCM pwl(...)``) serves as well for a short record. On a 10 Hz, 50 mV test record of
-1 s this took 0.2 s of CPU at tt, so an hour of ECG takes about 12 minutes.
+(``VREC NS NCM pwl(...)``) serves as well for a short record.
 
 ``make ecg`` (``tools/ecg_record.py``) does exactly this with the synthetic ECG record of
 ``tests/cases/synthetic_ecg.txt`` (64 s at 1 kS/s, written by ``tests/cases/synthetic_ecg.py``
@@ -414,6 +418,6 @@ with named seeds), at each corner that ``make model-sweep`` left a run for. It c
 output with an ideal 98 Hz Butterworth lowpass of the same straight-line input
 (``fusedlowpass_measure.butterworth``, exact for such an input) and writes
 ``doc/ecg_record.rst``, failed corners included. On commit f218466 the 64 s record took 6 to
-10 s of CPU at each corner. The rms error against the ideal filter is 115 uV at tt, where the
+10 s of CPU at each corner, so an hour of ECG takes 6 to 10 minutes. The rms error against the ideal filter is 115 uV at tt, where the
 model's cutoff is 100.3 Hz, and 427 to 590 uV at the other corners, whose cutoffs lie 7 to
 12 % from 98 Hz. The datasheet shows the table and a part of the record.

@@ -13,7 +13,7 @@ print output_noise_uvrms
 print all > noise_parts.txt
 
 * output spectrum, for the datasheet's curve
-setplot noise1
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat onoise_spectrum
@@ -21,7 +21,6 @@ wrdata noise.dat onoise_spectrum
 * What the ADC's 1 pF holds when it samples: the whole output band, far past the follower's pole.
 * This is an estimate from .noise of the static ON state, not a periodic noise analysis.
 noise v(out) vsig dec 10 0.5 100meg 1
-setplot noise4
 let sampled_noise_uvrms=onoise_total*1e6
 print sampled_noise_uvrms
 rusage time

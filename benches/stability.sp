@@ -18,10 +18,10 @@ XBBOOST BOOST BOOST_D VDDD 0 sg13g2_buf_1
 * the macro's blocks, with each buffer's feedback input on its own node
 * While charging, the precharge buffer drives VA and VO through the gates and the mid-rail
 * buffer drives the VCM pin alone.
-XSW VDDA 0 BIAS_ON RELEASE BOOST VDDG BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO switch_bank
+XSW VDDA 0 BIAS_ON RELEASE BOOST VDDG VDDR BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO switch_bank
 XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
 XCORE VDDG 0 VTAIL IN VA VB VO biquad_core
-XBUF VDDG 0 VPFIX BST BSTB VCM FB midrail_buffer
+XBUF VDDG 0 VDDR VPFIX BST BSTB PRECHARGE VCM FB midrail_buffer
 XPRE VDDG 0 VPFIX BSTB PRECHARGE PRECHARGE_B IN VPRE FBP precharge_buffer
 XFOL VDDG 0 VPFIX VO OUT output_follower
 

@@ -1,19 +1,31 @@
-* Mid-rail reference and two-stage Miller buffer with a boosted output stage
-.subckt midrail_buffer VDDG VSS VPFIX BST BSTB VCM FB
+* Mid-rail reference, filtered below the band, and two-stage Miller buffer with a boosted output stage
+.subckt midrail_buffer VDDG VSS VDDR VPFIX BST BSTB PRECHARGE VCM FB
 
-* reference divider, VDDG/3
-* A ratio of matched rhigh holds over process and temperature, so VCM moves with the
-* supply alone (0.36 V at 1.08 V, 0.44 V at 1.32 V). Any diode or PTAT level spreads more.
-XRT1 VDDG RT VSS rhigh w=0.5u l=150u b=89 $ 44 MOhm a unit, 9 nA at 1.2 V, 29 MOhm seen from REF
-XRT2 RT REF VSS rhigh w=0.5u l=150u b=89
-XRB REF VSS VSS rhigh w=0.5u l=150u b=89
+* divider, a third of VDDR
+* A ratio of matched rhigh holds over process and temperature, so VCM keeps its DC level with
+* the supply (0.36 V at 1.08 V, 0.44 V at 1.32 V). VDDR has its own switch, because the boost's
+* drop across the VDDG header would put DIV 0.8 mV lower in CHARGE than in ON.
+XRT1 VDDR RT VSS rhigh w=0.5u l=150u b=36 $ 18 MOhm a unit, 22 nA at 1.2 V: 12 MOhm from DIV charges REF within CHARGE
+XRT2 RT DIV VSS rhigh w=0.5u l=150u b=36
+XRB DIV VSS VSS rhigh w=0.5u l=150u b=36
+
+* filter, corner near 0.1 Hz
+* The pseudo-resistor's gate follows a replica diode on DIV, so its conductance is the replica's
+* current scaled by W/L and stays near 5 pS over process and temperature. Every device on REF
+* has thick oxide, since a thin gate leaks tens of femtoamps there at ff and 70 C.
+XMBI VG VPFIX VDDG VDDG sg13_lv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ W/L 1/100 of the diode's: 0.1 nA, 1.5 mV on DIV
+XMR VG VG DIV VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ replica, weak inversion
+XMPR REF VG DIV VSS sg13_hv_nmos w=0.3u l=60u as=0.05p ad=0.05p ps=0.64u pd=0.64u $ W/L 1/200 of the replica: 0.13 to 0.25 TOhm
+XMBY REF PRECHARGE DIV VSS sg13_hv_nmos w=1u l=0.45u as=0.17p ad=0.17p ps=2.34u pd=2.34u $ shorts the filter in CHARGE and power-down; w 1u settles REF by 26 uV at ss 0 C
+XCREF REF VSS cap_cmim w=81.6u l=81.6u $ 10 pF, and 3.5 pF more from the pair's gate
 
 * input pair and tail
-* The wells sit on VDDG, not on TAIL. A well on TAIL couples the 0.3 V step of the tail
-* during precharge into REF, which then needs 0.2 ms to recover through 29 MOhm.
+* Thick oxide puts no gate current on REF. The wells sit on TAIL, which follows REF, because a
+* well on VDDG couples a tenth of any supply ripple into REF through the gate's 1.4 pF to the
+* well. W/L 200 keeps TAIL 0.25 V below VDDG at ss 0 C.
 XMT TAIL VPFIX VDDG VDDG sg13_lv_pmos w=6.3u l=31.5u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ half the diode's length: 2 x IBIAS
-XMA X REF TAIL VDDG sg13_lv_pmos w=20u l=20u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 400 um2 for flicker, fingers of 10u
-XMB D FB TAIL VDDG sg13_lv_pmos w=20u l=20u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMA X REF TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40 as=68p ad=68p ps=480u pd=480u $ 800 um2, half the flicker of the thin-oxide 400 um2 pair; fingers of 10u
+XMB D FB TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40 as=68p ad=68p ps=480u pd=480u
 
 * mirror load
 * Only 86 um2 a side, since the gate area on D sets the mirror pole, which must stay
@@ -49,8 +61,9 @@ XRZB ZB Z VSS rhigh w=0.5u l=67u b=1 $ 400 kOhm
 XCC Z VCM cap_cmim w=75u l=75u $ 8.4 pF
 
 * estimated wire loads
-XCW1 REF VSS cparasitic c=20f
-XCW2 RT VSS cparasitic c=20f
+XCW1 DIV VSS cparasitic c=20f
+XCW2 RT VSS cparasitic c=10f
+XCW11 VG VSS cparasitic c=2f
 XCW3 TAIL VSS cparasitic c=5f
 XCW4 X VSS cparasitic c=5f
 XCW5 D VSS cparasitic c=3f

@@ -1,5 +1,5 @@
 * Supply header, precharge gates, power-down clamps and their VDDA drivers
-.subckt switch_bank VDDA VSS BIAS_ON RELEASE BOOST VDDG BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO
+.subckt switch_bank VDDA VSS BIAS_ON RELEASE BOOST VDDG VDDR BST BSTB PRECHARGE PRECHARGE_B VCM VPRE OUT VA VB VO
 
 * Level shifters from VDDD to VDDA. The macro has no VDDD pin, so the complements
 * of RELEASE and BOOST are made by inverters that take their supply from the
@@ -85,6 +85,12 @@ XMUN1 BSTB_N BOOST_HI VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 * VDDG header
 XMH1 HEADER SLEEP VDDA VDDA sg13_lv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ two in series: 8.4 mV at 3.7 uA at ss 70 C, the most boost has drawn, and 0.6 nA off at ff 70 C. L 0.4u leaks least for a given drop
 XMH2 VDDG SLEEP HEADER VDDA sg13_lv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* VDDR header, the reference divider's own supply
+* It carries the divider's 22 nA alone, so the boost's current never moves the ratio.
+* The divider pulls VDDR to VSS in power-down.
+XMR1 HEADER_R SLEEP VDDA VDDA sg13_lv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two in series as the main header: 2 uV of drop, 0.04 nA off at ff 70 C
+XMR2 VDDR SLEEP HEADER_R VDDA sg13_lv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * VDDG pull-down: with the header off, every node of the gated blocks would float on
 * femtoamp leakage, and at ss 0 C the operating point of power-down did not converge
 XMDG1 VDDG SLEEP VDDG_D VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum area: its gate oxide leaks while on, and it only holds leakage
@@ -120,4 +126,6 @@ XCW7 SLEEP VSS cparasitic c=10f
 XCW8 PRECHARGE VSS cparasitic c=10f
 XCW9 PRECHARGE_B VSS cparasitic c=10f
 XCW10 HEADER VSS cparasitic c=2f
+XCW11 HEADER_R VSS cparasitic c=1f
+XCW12 VDDR VSS cparasitic c=5f
 .ends switch_bank

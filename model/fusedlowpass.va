@@ -12,6 +12,9 @@ module fusedlowpass_model(in, out, vss);
     parameter real gm = 131e-9 from (0:inf);
     parameter real linear_range = 80e-3 from (0:inf);
     parameter real input_offset = 0;
+    parameter real conductance_o = 0 from [0:inf);
+    parameter real conductance_x = 0 from [0:inf);
+    parameter real port_level = 0.4;
     parameter real noise_o_white = 0 from [0:inf);
     parameter real noise_o_corner = 0 from [0:inf);
     parameter real noise_x_white = 0 from [0:inf);
@@ -36,7 +39,8 @@ module fusedlowpass_model(in, out, vss);
     real limit, in_va, rep_vc, c2_vb, out_vo;
 
     analog begin
-        // Each follower puts limit tanh(...) into O and the same current out of X.
+        // Each follower puts limit tanh(...) into O and the same current out of X, less the
+        // ports' own conductances about the level at which they were fitted.
         limit = gm * linear_range;
         in_va = limit * tanh((V(drive, vss) - V(va, vss) - input_offset) / linear_range);
         rep_vc = limit * tanh((V(vo, vss) - V(vc, vss) - input_offset) / linear_range);
@@ -48,14 +52,14 @@ module fusedlowpass_model(in, out, vss);
                         + flicker_noise(reference_noise_white * reference_noise_corner, 1, "reference_flicker");
 
         // XIN: P = IN, O = VA, X = VC
-        I(vss, va) <+ in_va;
-        I(vc, vss) <+ in_va;
+        I(vss, va) <+ in_va - conductance_o * (V(va, vss) - port_level);
+        I(vss, vc) <+ -in_va - conductance_x * (V(vc, vss) - port_level);
         // XREP: P = VO, O = VC
-        I(vss, vc) <+ rep_vc;
+        I(vss, vc) <+ rep_vc - conductance_o * (V(vc, vss) - port_level);
         // XC2: P = VC, O = VB
-        I(vss, vb) <+ c2_vb;
+        I(vss, vb) <+ c2_vb - conductance_o * (V(vb, vss) - port_level);
         // XOUT: P = VA, O = VO
-        I(vss, vo) <+ out_vo;
+        I(vss, vo) <+ out_vo - conductance_o * (V(vo, vss) - port_level);
 
         // transconductor noise at O, and at the X of XIN, the only X that reaches a node
         I(vss, va) <+ white_noise(noise_o_white, "xin_white") + flicker_noise(noise_o_white * noise_o_corner, 1, "xin_flicker");

@@ -21,6 +21,11 @@ INSTANCE = "fusedlowpass_fit.inc"
 
 FREQUENCY = 20.0
 
+# Every noise analysis runs on a linear grid whose first and last points are the band's ends
+# exactly, since a decade grid from 0.5 Hz never lands on 250 Hz. 250 points (about 1 Hz apart)
+# integrate within 0.001% of 5000.
+NOISE_GRID = f"lin 250 {fit.NOISE_LOW:g} {fit.NOISE_HIGH:g}"
+
 # Output rms amplitudes of the bench's sweep, wide enough to bracket 1% THD at every corner
 AMPLITUDES_MV = (50, 70, 100, 140, 200, 280, 400)
 
@@ -33,6 +38,10 @@ THD_START = 0.05
 # from a solved point.
 SWEEP_SPAN = 0.15
 SWEEP_STEP = 0.005
+
+# ports' own sweeps for the output conductances, about the core's level
+PORT_SPAN = 0.05
+PORT_STEP = 0.01
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|Unable to open|no such vector|failed!", re.M)
@@ -55,9 +64,10 @@ let gain=db(v(out)/v(in))
 meas ac passband_db find gain at=1
 let edge=passband_db-3
 meas ac cutoff_hz when gain=edge
+meas ac gain_20hz_db find gain at={frequency}
 
 * VCM's own noise, which the front end carries onto IN
-noise v(vcm) vsig dec 20 0.5 250
+noise v(vcm) vsig {noise_grid}
 setplot previous
 set wr_singlescale
 set wr_vecnames
@@ -82,10 +92,12 @@ TRANSCONDUCTOR = """\
 * model bench: one scp_transconductor on the bias tree, P stepped either way from O
 """ + BIAS_TREE + """
 * every port held at the core's operating level, P = NUP - VDOWN
+* VLEVEL moves P and O together at zero drive, and VX moves X alone.
 XDUT VDDG 0 VTAIL P O X scp_transconductor
-VUP NUP 0 {level} ac 1
+VLEVEL NL 0 {level}
+VUP NUP NL 0 ac 1
 VDOWN NUP P 0
-VO O 0 {level}
+VO O NL 0
 VX X 0 {level}
 
 * port currents as voltages, for .noise
@@ -99,14 +111,21 @@ HX NX 0 VX 1
 optran 1 1 1 1u 10m 0
 set wr_singlescale
 set wr_vecnames
-dc VUP {level} {high} {step}
+dc VUP 0 {span} {step}
 wrdata {up} v(p) v(o) i(vo) i(vx)
 dc VDOWN 0 {span} {step}
 wrdata {down} v(p) v(o) i(vo) i(vx)
-noise v(no) vup dec 20 0.5 250
+
+* output conductances: O with P held at zero drive, then X alone
+dc VLEVEL {low} {high} {port_step}
+wrdata {port_o} v(o) i(vo)
+dc VX {low} {high} {port_step}
+wrdata {port_x} v(x) i(vx)
+
+noise v(no) vup {noise_grid}
 setplot previous
 wrdata {noise_o} onoise_spectrum
-noise v(nx) vup dec 20 0.5 250
+noise v(nx) vup {noise_grid}
 setplot previous
 wrdata {noise_x} onoise_spectrum
 rusage time
@@ -127,7 +146,7 @@ set wr_singlescale
 set wr_vecnames
 dc VIN {low} {high} {step}
 wrdata {dc} v(in) v(out)
-noise v(out) vin dec 20 0.5 250
+noise v(out) vin {noise_grid}
 setplot previous
 wrdata {noise} onoise_spectrum
 rusage time
@@ -175,10 +194,15 @@ let gain=db(v(out)/v(in))
 meas ac passband_db find gain at=1
 let edge=passband_db-3
 meas ac cutoff_hz when gain=edge
-noise v(out) vsig dec 40 0.5 250 1
-* The integrated noise is the current plot after the analysis.
+meas ac gain_20hz_db find gain at={frequency}
+noise v(out) vsig {noise_grid} 1
+* The integrated noise is the current plot after the analysis, its spectrum the one before.
 let output_noise_uvrms=onoise_total*1e6
 print output_noise_uvrms
+setplot previous
+let noise_band_low_hz=frequency[0]
+let noise_band_high_hz=frequency[length(frequency)-1]
+print noise_band_low_hz noise_band_high_hz
 set wr_singlescale
 set wr_vecnames
 {sweep}
@@ -238,20 +262,30 @@ def capacitor_plates(core):
     return "\n".join(f"{name} C{1 if letter.upper() == 'A' else 2} 0 {device}" for name, letter, device in plates)
 
 
+def check_band(low, high, run_name):
+    """Fail unless a noise grid ran from the band's low end to its high end exactly."""
+    for name, value, end in (("first", low, fit.NOISE_LOW), ("last", high, fit.NOISE_HIGH)):
+        if abs(value - end) > 1e-9 * end:
+            raise MeasureError(f"{run_name}: the noise grid's {name} point is {value:.6g} Hz, not {end:g} Hz")
+
+
 def model_sweep(folder, vcm, temp, amplitudes_mv):
-    """The compiled model's cutoff (Hz), output noise (uVrms) and [(output rms, THD %)] for each input rms amplitude."""
+    """({cutoff_hz, gain_20hz_db, output_noise_uvrms, noise_band_low_hz, noise_band_high_hz}, [(output rms, THD %)])
+    of the compiled model, a point for each input rms amplitude."""
     records = [f"thd_{index}.dat" for index in range(len(amplitudes_mv))]
     sweep = "".join(SWEEP_STEP_LINES.format(peak=f"{amplitude * 1e-3 * math.sqrt(2):.6g}", stop=TRAN_STOP, record=record)
                     for amplitude, record in zip(amplitudes_mv, records))
-    values = simulate(folder, "model", MODEL.format(instance=INSTANCE, temp=temp, vcm=vcm, frequency=FREQUENCY,
-                                                    osdi=OSDI, sweep=sweep))
-    cutoff, noise = need(values, ["cutoff_hz", "output_noise_uvrms"], "model")
+    printed = simulate(folder, "model", MODEL.format(instance=INSTANCE, temp=temp, vcm=vcm, frequency=FREQUENCY,
+                                                     osdi=OSDI, noise_grid=NOISE_GRID, sweep=sweep))
+    names = ["cutoff_hz", "gain_20hz_db", "output_noise_uvrms", "noise_band_low_hz", "noise_band_high_hz"]
+    values = dict(zip(names, need(printed, names, "model")))
+    check_band(values["noise_band_low_hz"], values["noise_band_high_hz"], "model")
     points = []
     for record in records:
         data = Record.read(folder / record)
         percent, fundamental = thd.distortion(data.time, data.column("v(out)"), FREQUENCY, THD_START)
         points.append((fundamental / math.sqrt(2), percent))
-    return cutoff, noise, points
+    return values, points
 
 
 def compile_model(folder):
@@ -278,18 +312,22 @@ def measure(argv):
     common = {"header": header, "netlist": netlist, "root": ROOT}
 
     # transistor macro: cutoff and the core's levels
-    values = simulate(folder, "macro_ac", MACRO_AC.format(**common, reference_noise=fit.REFERENCE_NOISE))
-    transistor_cutoff, vcm, core_output = need(values, ["cutoff_hz", "vcm_v", "core_output_v"], "macro_ac")
+    values = simulate(folder, "macro_ac", MACRO_AC.format(**common, frequency=FREQUENCY, noise_grid=NOISE_GRID,
+                                                          reference_noise=fit.REFERENCE_NOISE))
+    transistor_cutoff, transistor_gain, vcm, core_output = need(
+        values, ["cutoff_hz", "gain_20hz_db", "vcm_v", "core_output_v"], "macro_ac")
 
     # block runs at the core's output level
     level = core_output
     simulate(folder, "transconductor", TRANSCONDUCTOR.format(
-        **common, level=f"{level:.6g}", high=f"{level + SWEEP_SPAN:.6g}", span=SWEEP_SPAN, step=SWEEP_STEP,
-        up=fit.TRANSCONDUCTOR_UP, down=fit.TRANSCONDUCTOR_DOWN,
+        **common, level=f"{level:.6g}", span=SWEEP_SPAN, step=SWEEP_STEP,
+        low=f"{level - PORT_SPAN:.6g}", high=f"{level + PORT_SPAN:.6g}", port_step=PORT_STEP,
+        up=fit.TRANSCONDUCTOR_UP, down=fit.TRANSCONDUCTOR_DOWN, port_o=fit.TRANSCONDUCTOR_PORT_O,
+        port_x=fit.TRANSCONDUCTOR_PORT_X, noise_grid=NOISE_GRID,
         noise_o=fit.TRANSCONDUCTOR_NOISE_O, noise_x=fit.TRANSCONDUCTOR_NOISE_X))
     simulate(folder, "follower", FOLLOWER.format(
         **common, level=f"{level:.6g}", low=f"{level - 0.1:.6g}", high=f"{level + 0.1:.6g}", step=0.01,
-        dc=fit.FOLLOWER_DC, noise=fit.FOLLOWER_NOISE))
+        noise_grid=NOISE_GRID, dc=fit.FOLLOWER_DC, noise=fit.FOLLOWER_NOISE))
     simulate(folder, "capacitors", CAPACITORS.format(
         header=header, level=f"{vcm:.6g}", plates=capacitor_plates(ROOT / "cells" / "biquad_core.spice"),
         capacitors=fit.CAPACITORS))
@@ -299,7 +337,8 @@ def measure(argv):
     (folder / INSTANCE).write_text(fit.instance_text(parameters, corner))
     compile_model(folder)
 
-    model_cutoff, noise_uvrms, points = model_sweep(folder, vcm, temp, amplitudes)
+    model, points = model_sweep(folder, vcm, temp, amplitudes)
+    model_cutoff, noise_uvrms = model["cutoff_hz"], model["output_noise_uvrms"]
     output_rms = [point[0] for point in points]
     percents = [point[1] for point in points]
     amplitude = amplitude_at_thd(output_rms, percents, 1.0)
@@ -308,9 +347,14 @@ def measure(argv):
         ("cutoff_error_percent", 100 * abs(model_cutoff - transistor_cutoff) / transistor_cutoff),
         ("model_cutoff_hz", model_cutoff),
         ("transistor_cutoff_hz", transistor_cutoff),
+        ("gain_error_20hz_db", abs(model["gain_20hz_db"] - transistor_gain)),
+        ("model_gain_20hz_db", model["gain_20hz_db"]),
+        ("transistor_gain_20hz_db", transistor_gain),
         ("dynamic_range_db", dynamic_range_db(amplitude, noise_uvrms * 1e-6)),
         ("thd_1percent_output_mvrms", amplitude * 1e3),
         ("model_noise_uvrms", noise_uvrms),
+        ("noise_band_low_hz", model["noise_band_low_hz"]),
+        ("noise_band_high_hz", model["noise_band_high_hz"]),
         ("vcm_v", vcm),
         ("core_output_v", core_output),
     ]

@@ -11,6 +11,8 @@ from fusedlowpass_measure.record import MeasureError, Parser, Record, run
 # block runs, as the model bench writes them into its folder
 TRANSCONDUCTOR_UP = "transconductor_up.dat"
 TRANSCONDUCTOR_DOWN = "transconductor_down.dat"
+TRANSCONDUCTOR_PORT_O = "transconductor_port_o.dat"
+TRANSCONDUCTOR_PORT_X = "transconductor_port_x.dat"
 TRANSCONDUCTOR_NOISE_O = "transconductor_noise_o.dat"
 TRANSCONDUCTOR_NOISE_X = "transconductor_noise_x.dat"
 FOLLOWER_DC = "follower_dc.dat"
@@ -31,6 +33,7 @@ NOISE_HIGH = 250.0
 TANH_MISFIT = 0.02
 NOISE_MISFIT = 0.15
 LINE_MISFIT = 0.01
+CONDUCTANCE_MISFIT = 0.05
 LIMIT_RATIO = (0.85, 1.3)
 CAPACITOR_SPREAD = 0.01
 
@@ -127,6 +130,9 @@ def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
     band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if band.sum() < 5:
         raise MeasureError(f"{band.sum()} points of the noise spectrum lie in {low:g} to {high:g} Hz, too few for a fit")
+    for end in (low, high):
+        if not numpy.any(numpy.abs(frequency - end) <= 1e-9 * end):
+            raise MeasureError(f"the noise spectrum has no point at {end:g} Hz, an end of the band")
     f, power = frequency[band], density[band] ** 2
     if not (numpy.all(numpy.isfinite(power)) and numpy.all(density[band] > 0)):
         raise MeasureError("the noise spectrum holds a value that is not positive or not finite")
@@ -163,6 +169,23 @@ def fit_line(drive, output, reference):
     return float(gain), float(gain * reference + intercept - reference)
 
 
+def fit_conductance(voltage, current, reference):
+    """The conductance G of the port, whose current falls as G (voltage - reference) along a straight line."""
+    voltage = numpy.asarray(voltage, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if voltage.size < 5 or voltage.shape != current.shape:
+        raise MeasureError(f"a conductance fit needs at least 5 points, not {voltage.size}")
+    if not (voltage.min() < reference < voltage.max()):
+        raise MeasureError(f"the sweep from {voltage.min():g} V to {voltage.max():g} V does not hold {reference:g} V")
+    slope, intercept = numpy.polyfit(voltage, current, 1)
+    if not slope < 0:
+        raise MeasureError("the port's current does not fall as its voltage rises, so it has no output conductance")
+    worst = float(numpy.max(numpy.abs(current - (slope * voltage + intercept)))) / float(numpy.ptp(current))
+    if worst > CONDUCTANCE_MISFIT:
+        raise MeasureError(f"the port's current departs from a straight line by {100 * worst:.2g}% of its swing")
+    return float(-slope)
+
+
 def capacitance(record, name):
     """The capacitance of one column, which must hold the same value at every frequency of the run."""
     values = record.column(name)
@@ -187,7 +210,8 @@ def transconductor_sweep(folder):
 
 
 def fit_folder(folder, reference):
-    """Every model parameter from the block runs in folder; reference is the follower's input level."""
+    """Every model parameter from the block runs in folder; reference is the level of the transconductor's ports
+    and of the follower's input."""
     folder = Path(folder)
     drive, current_o, current_x = transconductor_sweep(folder)
 
@@ -199,6 +223,12 @@ def fit_folder(folder, reference):
     if worst > 0.1 * gm * linear_range:
         raise MeasureError(f"X does not carry the complement of O (off by up to {worst * 1e9:.3g} nA), "
                            f"so a point of the sweep is a false operating point")
+
+    # O's conductance with P moved alongside at zero drive, so that gm / (gm + G_O) is the follower's DC gain
+    conductance = {}
+    for port, name in (("o", TRANSCONDUCTOR_PORT_O), ("x", TRANSCONDUCTOR_PORT_X)):
+        sweep = Record.read(folder / name, scale="v-sweep")
+        conductance[port] = fit_conductance(sweep.column(f"v({port})"), sweep.column(f"i(v{port})"), reference)
 
     noise = {}
     for port, name in (("o", TRANSCONDUCTOR_NOISE_O), ("x", TRANSCONDUCTOR_NOISE_X)):
@@ -218,6 +248,9 @@ def fit_folder(folder, reference):
         "gm": gm,
         "linear_range": linear_range,
         "input_offset": input_offset,
+        "conductance_o": conductance["o"],
+        "conductance_x": conductance["x"],
+        "port_level": reference,
         "noise_o_white": noise["o"][0],
         "noise_o_corner": noise["o"][1],
         "noise_x_white": noise["x"][0],
@@ -242,6 +275,9 @@ def figures(parameters):
         ("linear_range_mv", p["linear_range"] * 1e3),
         ("output_limit_na", p["gm"] * p["linear_range"] * 1e9),
         ("input_offset_mv", p["input_offset"] * 1e3),
+        ("conductance_o_ps", p["conductance_o"] * 1e12),
+        ("conductance_x_ps", p["conductance_x"] * 1e12),
+        ("transconductor_dc_gain", p["gm"] / (p["gm"] + p["conductance_o"])),
         ("noise_o_white_fa", math.sqrt(p["noise_o_white"]) * 1e15),
         ("noise_o_corner_hz", p["noise_o_corner"]),
         ("noise_x_white_fa", math.sqrt(p["noise_x_white"]) * 1e15),
@@ -269,7 +305,7 @@ def instance_text(parameters, corner):
 def measure(argv):
     parser = Parser(prog="fusedlowpass_model.fit", description=__doc__)
     parser.add_argument("--folder", required=True, help="folder of the block runs")
-    parser.add_argument("--reference", type=float, required=True, help="the follower's input level, V")
+    parser.add_argument("--reference", type=float, required=True, help="the level of the transconductor's ports and the follower's input, V")
     parser.add_argument("--corner", default="the given corner", help="named in the instance file")
     parser.add_argument("--instance", help="write the fitted .model card here")
     arguments = parser.parse_args(argv)

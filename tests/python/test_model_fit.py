@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import tempfile
 import unittest
@@ -15,6 +16,8 @@ GM = 131e-9
 RANGE = 0.080
 OFFSET = -0.9e-3
 LEVEL = 0.4
+CONDUCTANCE_O = 266e-12
+CONDUCTANCE_X = 281e-12
 
 
 def sweep(gm=GM, linear_range=RANGE, offset=OFFSET, span=0.15, step=0.005):
@@ -22,9 +25,22 @@ def sweep(gm=GM, linear_range=RANGE, offset=OFFSET, span=0.15, step=0.005):
     return drive, gm * linear_range * numpy.tanh((drive - offset) / linear_range)
 
 
-def spectrum(white, corner, low=0.5, high=250, per_decade=20):
-    frequency = numpy.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
+def spectrum(white, corner, low=0.5, high=250, points=250):
+    """A white plus flicker density on the bench's linear grid, which holds both ends of the band."""
+    frequency = numpy.linspace(low, high, points)
     return frequency, numpy.sqrt(white * (1 + corner / frequency))
+
+
+def decade_spectrum(white, corner, low=0.5, high=250, per_decade=20):
+    """The same density on ngspice's decade grid, whose last point falls short of high."""
+    frequency = low * 10 ** (numpy.arange(int(per_decade * math.log10(high / low)) + 1) / per_decade)
+    return frequency, numpy.sqrt(white * (1 + corner / frequency))
+
+
+def port_sweep(conductance, span=0.05, step=0.01, scatter=0.0):
+    voltage = numpy.arange(LEVEL - span, LEVEL + span + step / 2, step)
+    ripple = scatter * conductance * span * numpy.sin(37 * voltage)
+    return voltage, 94e-12 - conductance * (voltage - LEVEL) + ripple
 
 
 def write(path, columns):
@@ -46,6 +62,10 @@ def write_runs(folder, gm=GM, linear_range=RANGE, complement=1.0):
         p = LEVEL + drive[part][order]
         write(folder / name, {"v-sweep": numpy.abs(drive[part][order]), "v(p)": p, "v(o)": numpy.full_like(p, LEVEL),
                               "i(vo)": current[part][order], "i(vx)": -complement * current[part][order]})
+    for name, port, conductance in ((fit.TRANSCONDUCTOR_PORT_O, "o", CONDUCTANCE_O),
+                                    (fit.TRANSCONDUCTOR_PORT_X, "x", CONDUCTANCE_X)):
+        voltage, current = port_sweep(conductance)
+        write(folder / name, {"v-sweep": voltage, f"v({port})": voltage, f"i(v{port})": current})
     for name, white, corner in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4), (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0),
                                 (fit.FOLLOWER_NOISE, 2.8e-13, 50.0), (fit.REFERENCE_NOISE, 9.0e-14, 20.0)):
         frequency, density = spectrum(white, corner)
@@ -117,11 +137,18 @@ class NoiseTest(unittest.TestCase):
 
     def test_band_only(self):
         # a rise above 250 Hz, outside the band, must not move the fit
-        frequency, density = spectrum(7.4e-27, 5.4, high=10e3)
+        frequency, density = spectrum(7.4e-27, 5.4, high=10e3, points=20000)
         density = numpy.where(frequency > 250, density * 3, density)
         white, corner = fit.fit_noise(frequency, density)
         self.assertAlmostEqual(white / 7.4e-27, 1, delta=1e-6)
         self.assertAlmostEqual(corner, 5.4, delta=1e-4)
+
+    def test_grid_short_of_the_band_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no point at 250 Hz"):
+            fit.fit_noise(*decade_spectrum(7.4e-27, 5.4))
+        frequency, density = spectrum(7.4e-27, 5.4)
+        with self.assertRaisesRegex(MeasureError, "no point at 0.5 Hz"):
+            fit.fit_noise(frequency[1:], density[1:])
 
     def test_bad_spectra_fail(self):
         frequency, density = spectrum(7.4e-27, 5.4)
@@ -156,6 +183,27 @@ class LineTest(unittest.TestCase):
             fit.fit_line(inputs, numpy.full_like(inputs, 0.6), 0.4)
 
 
+class ConductanceTest(unittest.TestCase):
+
+    def test_known_conductance(self):
+        self.assertAlmostEqual(fit.fit_conductance(*port_sweep(CONDUCTANCE_O), LEVEL) / CONDUCTANCE_O, 1, delta=1e-9)
+        voltage, current = port_sweep(CONDUCTANCE_X, scatter=0.01)
+        self.assertAlmostEqual(fit.fit_conductance(voltage, current, LEVEL) / CONDUCTANCE_X, 1, delta=0.02)
+
+    def test_bad_ports_fail(self):
+        voltage, current = port_sweep(CONDUCTANCE_O)
+        with self.assertRaisesRegex(MeasureError, "does not fall"):
+            fit.fit_conductance(voltage, 2 * current[0] - current, LEVEL)
+        with self.assertRaisesRegex(MeasureError, "does not fall"):
+            fit.fit_conductance(voltage, numpy.full_like(voltage, 1e-10), LEVEL)
+        with self.assertRaisesRegex(MeasureError, "straight line"):
+            fit.fit_conductance(voltage, current + 2 * CONDUCTANCE_O * (voltage - LEVEL) ** 2 / 0.01, LEVEL)
+        with self.assertRaisesRegex(MeasureError, "does not hold"):
+            fit.fit_conductance(voltage, current, LEVEL + 0.1)
+        with self.assertRaisesRegex(MeasureError, "at least 5"):
+            fit.fit_conductance(voltage[:3], current[:3], voltage[1])
+
+
 class FolderTest(unittest.TestCase):
 
     def setUp(self):
@@ -171,6 +219,9 @@ class FolderTest(unittest.TestCase):
         self.assertAlmostEqual(p["gm"] / GM, 1, delta=1e-3)
         self.assertAlmostEqual(p["linear_range"] / RANGE, 1, delta=1e-3)
         self.assertAlmostEqual(p["input_offset"], OFFSET, delta=2e-5)
+        self.assertAlmostEqual(p["conductance_o"] / CONDUCTANCE_O, 1, delta=1e-6)
+        self.assertAlmostEqual(p["conductance_x"] / CONDUCTANCE_X, 1, delta=1e-6)
+        self.assertEqual(p["port_level"], LEVEL)
         self.assertAlmostEqual(p["noise_o_white"] / 7.4e-27, 1, delta=1e-4)
         self.assertAlmostEqual(p["noise_o_corner"], 5.4, delta=1e-3)
         self.assertAlmostEqual(p["noise_x_white"] / 3.0e-27, 1, delta=1e-4)
@@ -193,6 +244,8 @@ class FolderTest(unittest.TestCase):
         self.assertAlmostEqual(found["gm_ns"], 131, delta=0.2)
         self.assertAlmostEqual(found["output_limit_na"], GM * RANGE * 1e9, delta=0.02)
         self.assertAlmostEqual(found["c1_pf"], 295.6, delta=0.01)
+        self.assertAlmostEqual(found["conductance_o_ps"], 266, delta=0.01)
+        self.assertAlmostEqual(found["transconductor_dc_gain"], GM / (GM + CONDUCTANCE_O), delta=1e-6)
         text = instance.read_text()
         self.assertIn(".model fusedlowpass_fit fusedlowpass_model", text)
         self.assertIn("+ gm=1.31", text)
@@ -203,8 +256,8 @@ class FolderTest(unittest.TestCase):
             fit.fit_folder(self.folder, LEVEL)
 
     def test_missing_run_fails(self):
-        for name in (fit.TRANSCONDUCTOR_UP, fit.TRANSCONDUCTOR_NOISE_X, fit.FOLLOWER_DC, fit.CAPACITORS,
-                     fit.REFERENCE_NOISE):
+        for name in (fit.TRANSCONDUCTOR_UP, fit.TRANSCONDUCTOR_PORT_O, fit.TRANSCONDUCTOR_PORT_X,
+                     fit.TRANSCONDUCTOR_NOISE_X, fit.FOLLOWER_DC, fit.CAPACITORS, fit.REFERENCE_NOISE):
             with self.subTest(name=name):
                 write_runs(self.folder)
                 (self.folder / name).unlink()
@@ -216,7 +269,8 @@ class FolderTest(unittest.TestCase):
 
     def test_garbled_run_fails(self):
         for case in ("garbled_number.dat", "short_row.dat", "binary.dat", "empty.dat", "nan_value.dat"):
-            for name in (fit.TRANSCONDUCTOR_DOWN, fit.FOLLOWER_NOISE, fit.CAPACITORS, fit.REFERENCE_NOISE):
+            for name in (fit.TRANSCONDUCTOR_DOWN, fit.TRANSCONDUCTOR_PORT_O, fit.FOLLOWER_NOISE, fit.CAPACITORS,
+                         fit.REFERENCE_NOISE):
                 with self.subTest(case=case, name=name):
                     write_runs(self.folder)
                     shutil.copy(CASES / case, self.folder / name)
@@ -243,6 +297,22 @@ class BenchTest(unittest.TestCase):
             core.write_text("XCA1 VO VSS cap_cmim w=1u l=1u\n")
             with self.assertRaisesRegex(MeasureError, "no XCA and XCB"):
                 bench.capacitor_plates(core)
+
+    def test_noise_band(self):
+        bench.check_band(0.5, 250.0, "model")
+        with self.assertRaisesRegex(MeasureError, "last point is 223.4 Hz, not 250 Hz"):
+            bench.check_band(0.5, 223.4, "model")
+        with self.assertRaisesRegex(MeasureError, "first point is 1 Hz"):
+            bench.check_band(1.0, 250.0, "model")
+
+    def test_grids_end_on_the_band(self):
+        for name in ("MACRO_AC", "TRANSCONDUCTOR", "FOLLOWER", "MODEL"):
+            with self.subTest(deck=name):
+                grids = re.findall(r"^noise .*$", getattr(bench, name), re.M)
+                self.assertTrue(grids)
+                self.assertTrue(all("{noise_grid}" in line for line in grids), grids)
+        self.assertEqual(bench.NOISE_GRID.split()[0], "lin")
+        self.assertEqual([float(word) for word in bench.NOISE_GRID.split()[2:]], [0.5, 250.0])
 
     def test_missing_figure_fails(self):
         with self.assertRaisesRegex(MeasureError, "printed no cutoff_hz"):

@@ -41,7 +41,7 @@ def model_column(corner):
     vcm = float(re.search(r"(?m)^vcm_v = (\S+)", command)[1])
     temp = float(re.search(r"(?m)^\.temp (\S+)", (folder / "header.spice").read_text())[1])
     try:
-        _, _, points = model_sweep(folder, vcm, temp, AMPLITUDES_MV)
+        _, points = model_sweep(folder, vcm, temp, AMPLITUDES_MV)
     except MeasureError as error:
         return f"sweep failed: {error}"
     return {amplitude: percent for amplitude, (_, percent) in zip(AMPLITUDES_MV, points)}

@@ -345,3 +345,21 @@ Model noise short of the transistors'
   model bench takes .noise of VCM from the transistor macro at the corner, and the model puts
   that noise in series with IN. Its output noise is now 2 to 4% under the transistors' at every
   corner (model bench on commit 1016f30).
+
+Model gain above the transistors'
+  The model's transconductors had no output conductance, so its core had a DC gain of exactly
+  1, and its gain at 20 Hz sat 0.031 (slow_cold) to 0.053 dB (fast_hot_wcs) above the
+  transistor macro's (model bench on commit 96ce28b, with a measure at 20 Hz added by hand).
+  On a long record the model then stayed closer to an ideal filter than to the transistors.
+  Fix: each transconductor's output conductance at O and at X is fitted from dc sweeps of its
+  ports at the corner (about 0.27 nS at tt, a DC gain of 0.998 for each follower), and the bench
+  prints the model's and the macro's gain at 20 Hz. They now agree within 0.0082 dB (model
+  bench on commit 630b438).
+
+Model noise band short of 250 Hz
+  The model bench ran every .noise on a decade grid from 0.5 Hz, whose last point falls short
+  of the band's end: 223.4 Hz for the block runs and 236.6 Hz for the model. The model's output
+  noise at tt then read 21.10 uVrms, 0.9% less than over the whole band (model bench on commit
+  96ce28b, its fit run again to 250 Hz). Fix: every .noise of the bench runs on a linear grid
+  of 250 points from 0.5 to 250 Hz, the fit fails on a spectrum without both ends, and the
+  bench prints the ends of the model's grid and fails unless they are 0.5 and 250 Hz.

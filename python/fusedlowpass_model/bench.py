@@ -91,7 +91,7 @@ XTREE VDDG 0 IBIAS VTAIL VPFIX bias_tree
 TRANSCONDUCTOR = """\
 * model bench: one scp_transconductor on the bias tree, P stepped either way from O
 """ + BIAS_TREE + """
-* every port held at the core's operating level, P = NUP - VDOWN
+* every port held at the core's operating level, P = NL + VUP - VDOWN
 * VLEVEL moves P and O together at zero drive, and VX moves X alone.
 XDUT VDDG 0 VTAIL P O X scp_transconductor
 VLEVEL NL 0 {level}
@@ -116,7 +116,7 @@ wrdata {up} v(p) v(o) i(vo) i(vx)
 dc VDOWN 0 {span} {step}
 wrdata {down} v(p) v(o) i(vo) i(vx)
 
-* output conductances: O with P held at zero drive, then X alone
+* output conductances: P and O together at zero drive, then X alone
 dc VLEVEL {low} {high} {port_step}
 wrdata {port_o} v(o) i(vo)
 dc VX {low} {high} {port_step}

@@ -224,7 +224,7 @@ def fit_folder(folder, reference):
         raise MeasureError(f"X does not carry the complement of O (off by up to {worst * 1e9:.3g} nA), "
                            f"so a point of the sweep is a false operating point")
 
-    # O's conductance with P moved alongside at zero drive, so that gm / (gm + G_O) is the follower's DC gain
+    # P moves with O at zero drive, so that gm / (gm + G_O) is the follower's DC gain
     conductance = {}
     for port, name in (("o", TRANSCONDUCTOR_PORT_O), ("x", TRANSCONDUCTOR_PORT_X)):
         sweep = Record.read(folder / name, scale="v-sweep")
@@ -305,7 +305,8 @@ def instance_text(parameters, corner):
 def measure(argv):
     parser = Parser(prog="fusedlowpass_model.fit", description=__doc__)
     parser.add_argument("--folder", required=True, help="folder of the block runs")
-    parser.add_argument("--reference", type=float, required=True, help="the level of the transconductor's ports and the follower's input, V")
+    parser.add_argument("--reference", type=float, required=True,
+                        help="the level of the transconductor's ports and the follower's input, V")
     parser.add_argument("--corner", default="the given corner", help="named in the instance file")
     parser.add_argument("--instance", help="write the fitted .model card here")
     arguments = parser.parse_args(argv)

@@ -113,3 +113,33 @@ cell-plots: layout
 
 clean:
 	rm -rf build
+
+# Records outside CI: cutoff against IBIAS, VDDA dropped in ON, input overload (design review
+# R29 to R31). Each prints a table for the datasheet; the status of signoff sim is kept, and the
+# table script fails on any run that printed no figure.
+.PHONY: ibias-tolerance supply-drop overload
+RECORD_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
+RECORD_COMMIT = $$(git describe --always --dirty --abbrev=7)
+
+# ac_ibias is the ac deck without the cutoff rows, which miss on purpose away from nominal
+IBIAS_TOLERANCE_SCALES := 0.8,0.9,1,1.1,1.2
+ibias-tolerance: build
+	signoff sim records/records.toml ac_ibias --corner $(RECORD_CORNERS) --samples 0 \
+	  --at ibias_scale=$(IBIAS_TOLERANCE_SCALES) -j 2 --out build/ibias-tolerance
+	$(PYTHON) tools/record_tables.py ibias --runs build/ibias-tolerance --corners $(RECORD_CORNERS) \
+	  --points $(IBIAS_TOLERANCE_SCALES) --commit $(RECORD_COMMIT)
+
+# about 4 minutes a corner, two at a time
+SUPPLY_DROP_CORNERS := $(RECORD_CORNERS)
+supply-drop: build
+	signoff sim records/records.toml supply_drop --corner $(SUPPLY_DROP_CORNERS) --samples 0 -j 2 \
+	  --out build/supply-drop
+	$(PYTHON) tools/record_tables.py supply-drop --runs build/supply-drop --corners $(SUPPLY_DROP_CORNERS) \
+	  --commit $(RECORD_COMMIT)
+
+OVERLOAD_LEVELS := -0.3,0.3
+overload: build
+	signoff sim records/records.toml overload --corner $(RECORD_CORNERS) --samples 0 \
+	  --at overload=$(OVERLOAD_LEVELS) -j 2 --out build/overload
+	$(PYTHON) tools/record_tables.py overload --runs build/overload --corners $(RECORD_CORNERS) \
+	  --points=$(OVERLOAD_LEVELS) --commit $(RECORD_COMMIT)

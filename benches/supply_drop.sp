@@ -1,0 +1,28 @@
+* supply_drop: VDDA falls to 0 for 1 ms while the sequencer sits in ON, then returns
+.include ../cells/fusedlowpass.spice
+.param enable_time=1m
+.param clock_cycles=384
+
+* READY rises near 9.8 ms, and the clock stops at 11.7 ms
+.param drop_time=14m
+.param drop_length=1m
+.param drop_edge=10u
+
+VDDA VDDA 0 pwl(0 {vdd} {drop_time} {vdd} {drop_time+drop_edge} 0 {drop_time+drop_edge+drop_length} 0
++ {drop_time+2*drop_edge+drop_length} {vdd})
+.include common/ibias.inc
+.include common/sequencer.inc
+XDUT VDDA 0 IBIAS IN OUT VCM BIAS_ON RELEASE BOOST fusedlowpass
+
+EIN NCM 0 VCM 0 1
+RIN NCM IN 100k
+XCL OUT 0 cap_cmim w=25.8u l=25.8u
+
+.control
+save out vdda ready
+tran 1u 2 0 100u
+set wr_singlescale
+set wr_vecnames
+wrdata supply_drop.dat out vdda ready
+rusage time
+.endc

@@ -389,3 +389,234 @@ acquisition:
 An acquisition of at least 50 us keeps the error under 0.1 mV. A sampler that does not reset
 its capacitor sees only the charge sharing with the previous sample, which this run does not
 cover.
+
+
+Records outside CI
+------------------
+
+The records below follow up findings R29 to R31 of the design review. They come from make
+targets that a designer runs (``make ibias-tolerance``, ``make supply-drop`` and ``make
+overload``), and ``make check`` runs none of them. Every figure here was made by those targets
+on commit 3c77a1f at the five corners, with scp_transconductor and bias_mirror from their
+extracted layout (capacitance only) and every other block from its schematic, as the sign-off
+configuration simulates them. Each target prints its table in the form given here through
+``tools/record_tables.py``, and fails when a run printed no figure. The mid-rail buffer and its
+reference are being redesigned, so these are records of the present circuit and will be re-made
+on the new one.
+
+IBIAS tolerance
+~~~~~~~~~~~~~~~
+
+``make ibias-tolerance`` runs the ac deck with ``ibias_scale`` at 0.8 to 1.2, which scales the
+whole PTAT line of the bench's IBIAS source, so 1 x IBIAS is 10 nA at 27 C. The deck runs as
+the bench ac_ibias of the records configuration, which carries no rows, so the cutoff rows do
+not report the off-nominal points as misses. The table gives the -3 dB cutoff in Hz. Its last
+column is the range of IBIAS over which the cutoff holds 80 to 120 Hz at that corner,
+interpolated linearly between the swept points.
+
+.. Printed by tools/record_tables.py from ``make ibias-tolerance`` on commit 3c77a1f
+   at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
+   drawn cells extracted (capacitance only) and other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.8 x IBIAS
+     - 0.9 x IBIAS
+     - 1 x IBIAS
+     - 1.1 x IBIAS
+     - 1.2 x IBIAS
+     - IBIAS for 80 to 120 Hz (x nominal)
+   * - tt
+     - 82.9
+     - 91.8
+     - 100.5
+     - 109.0
+     - 117.3
+     - 0.8 or less to 1.2 or more
+   * - slow_cold
+     - 75.7
+     - 83.7
+     - 91.4
+     - 98.9
+     - 106.2
+     - 0.854 to 1.2 or more
+   * - fast_hot
+     - 88.7
+     - 98.3
+     - 107.7
+     - 116.8
+     - 125.8
+     - 0.8 or less to 1.136
+   * - slow_hot
+     - 91.9
+     - 101.8
+     - 111.5
+     - 120.8
+     - 130.0
+     - 0.8 or less to 1.091
+   * - fast_hot_wcs
+     - 71.9
+     - 79.7
+     - 87.3
+     - 94.8
+     - 102.0
+     - 0.903 to 1.2 or more
+
+The cutoff holds 80 to 120 Hz at every corner for IBIAS from 0.903 to 1.091 of its nominal,
+which is -9.7 % to +9.1 %. fast_hot_wcs sets the low end and slow_hot the high end, and at
+0.8 x IBIAS the cutoff at fast_hot_wcs is 71.9 Hz. At tt the cutoff moves as IBIAS to the power
+0.87 below nominal and 0.85 above.
+
+The sign-off's cutoff rows also hold slow_hot and fast_hot_wcs at both ends of supply and
+temperature. The ac bench of the records configuration runs those crossings at every corner
+(``signoff sim records/records.toml ac --corner tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
+--samples 0 --at ibias_scale=0.8,0.9,1,1.1,1.2`` on commit 3c77a1f, drawn cells extracted).
+There slow_hot at 0 C and 1.32 V brings the high end down to 1.070, so over the crossings the
+tolerance is -9.7 % to +7.0 %, and the chip's reference must keep IBIAS within that band of its
+PTAT line over the whole supply and temperature range. One of those 125 runs, slow_hot at
+1.2 x IBIAS, 0 C and 1.08 V, failed its operating point ("timestep too small") and gave no
+cutoff. The bound at that point lies between 1.0 and 1.1 x IBIAS and does not rest on it.
+
+VDDA dropped in ON
+~~~~~~~~~~~~~~~~~~
+
+The supply_drop bench wakes the macro with the co-simulated sequencer as the wakeup bench does
+(EN at 1 ms, READY at 9.7 ms). At 14 ms VDDA falls to 0 in 10 us, stays there for 1 ms and
+returns in 10 us, while VDDD stays up and the sequencer stays in ON. The settled value is OUT's
+mean over the 1 ms before the drop, which lies within 0.1 mV of the DC solve of the ON state at
+every corner (overload table below). The recovery is timed from the middle of VDDA's rising
+edge, and the record runs on for 1985 ms after it. READY stays high throughout, because the
+sequencer cannot see VDDA (the post script fails otherwise).
+
+.. Printed by tools/record_tables.py from ``make supply-drop`` on commit 3c77a1f
+   at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
+   drawn cells extracted (capacitance only) and other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OUT before the drop (V)
+     - OUT's spread over the 1 ms before (mV)
+     - Largest error (mV)
+     - VDDA's return to OUT within 1 mV (ms)
+     - Error at the record's end (mV)
+   * - tt
+     - 0.6673
+     - 0.033
+     - -548.5
+     - 3.43
+     - -0.034
+   * - slow_cold
+     - 0.6937
+     - 0.036
+     - -522.8
+     - 9.34
+     - -0.091
+   * - fast_hot
+     - 0.6246
+     - 0.017
+     - -574.7
+     - 8.01
+     - +0.019
+   * - slow_hot
+     - 0.6364
+     - 0.027
+     - -527.7
+     - 3.91
+     - -0.020
+   * - fast_hot_wcs
+     - 0.5452
+     - 0.082
+     - -501.1
+     - 4.93
+     - -0.089
+
+While VDDA is off, OUT falls to between 0.04 and 0.17 V. It is back within 1 mV 3.4 ms after
+VDDA returns at tt and 9.3 ms after at slow_cold, the slowest corner, where it first overshoots
+by 24 mV about 1.2 ms after the return. READY stays high all the while, so samples taken within
+10 ms of the supply's return can be off by more than 1 mV with nothing to mark them. Only a
+1 ms drop was run. The redesigned reference will hold its level on a capacitor filtered below
+0.3 Hz and may take far longer to recover. Where OUT is still outside 1 mV at the end of the
+2 s record, the table gives its error there.
+
+Input overload
+~~~~~~~~~~~~~~
+
+The overload bench starts from the ON state with the static controls of the ac bench, and its
+operating point gives the settled OUT. At 1 ms the input steps 300 mV above or below VCM in
+10 us, is held there for 50 ms and returns in 10 us. The recovery is timed from the middle of
+the input's return, and the record runs on for 60 ms after it.
+
+.. Printed by tools/record_tables.py from ``make overload`` on commit 3c77a1f
+   at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
+   drawn cells extracted (capacitance only) and other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input against VCM (mV)
+     - Settled OUT, DC solve (V)
+     - Largest error (mV)
+     - Input's return to OUT within 1 mV (ms)
+   * - tt
+     - -300
+     - 0.6672
+     - -299.0
+     - 15.75
+   * - tt
+     - +300
+     - 0.6672
+     - +306.0
+     - 16.05
+   * - slow_cold
+     - -300
+     - 0.6936
+     - -291.2
+     - 18.04
+   * - slow_cold
+     - +300
+     - 0.6936
+     - +307.8
+     - 18.42
+   * - fast_hot
+     - -300
+     - 0.6246
+     - -301.2
+     - 13.58
+   * - fast_hot
+     - +300
+     - 0.6246
+     - +306.5
+     - 14.26
+   * - slow_hot
+     - -300
+     - 0.6363
+     - -281.4
+     - 13.22
+   * - slow_hot
+     - +300
+     - 0.6363
+     - +307.6
+     - 13.54
+   * - fast_hot_wcs
+     - -300
+     - 0.5451
+     - -282.9
+     - 16.32
+   * - fast_hot_wcs
+     - +300
+     - 0.5451
+     - +306.2
+     - 17.56
+
+The slowest recovery is 18.4 ms, at slow_cold with the input above VCM, and fast_hot_wcs, the
+corner of the lowest cutoff, takes 17.6 ms. At tt it takes 15.8 and 16.0 ms. For comparison, an
+ideal second-order Butterworth lowpass at the corner's cutoff needs 11.4 ms at tt, 12.6 ms at
+slow_cold and 13.2 ms at fast_hot_wcs to come within 1 mV of a 300 mV step (computed from its
+step response), so the macro takes 3 to 6 ms longer than a linear filter would. An artefact
+that saturates the front end for 50 ms leaves the channel outside 1 mV for up to 18.4 ms after
+it ends.

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from fusedlowpass_measure.record import printed_figures  # noqa: E402
 
-VIEW = "drawn cells extracted (capacitance only), other blocks schematic"
+VIEW = "drawn cells extracted (capacitance only) and other blocks from their schematics"
 CUTOFF_LOW = 80.0
 CUTOFF_HIGH = 120.0
 BAND_MV = 1.0
@@ -162,8 +162,8 @@ def overload_table(runs, corners, levels, commit):
 
 
 def caption(target, corners, commit):
-    return (f".. Printed by tools/record_tables.py from ``{target}`` on commit {commit} "
-            f"({', '.join(corners)}; {VIEW}).")
+    return (f".. Printed by tools/record_tables.py from ``{target}`` on commit {commit}\n"
+            f"   at {', '.join(corners)},\n   {VIEW}.")
 
 
 def number_list(text):

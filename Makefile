@@ -114,9 +114,9 @@ cell-plots: layout
 clean:
 	rm -rf build
 
-# Records outside CI: cutoff against IBIAS, VDDA dropped in ON, input overload (design review
-# R29 to R31). Each prints a table for the datasheet; the status of signoff sim is kept, and the
-# table script fails on any run that printed no figure.
+# Records outside CI: cutoff against IBIAS, VDDA dropped in ON and input overload (design review
+# R29 to R31). Each target prints a table for the datasheet. It fails when signoff sim fails, and
+# the table script fails on any run that printed no figure.
 .PHONY: ibias-tolerance supply-drop overload
 RECORD_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
 RECORD_COMMIT = $$(git describe --always --dirty --abbrev=7)

@@ -10,6 +10,7 @@ VSIG NS NREF pwl(0 0 {overload_start} 0 {overload_start+overload_edge} {overload
 + {overload_start+overload_edge+overload_length} {overload} {overload_start+2*overload_edge+overload_length} 0)
 
 .control
+* settled output from the ON state's operating point
 op
 let settled=v(out)
 save out ns nref

@@ -3,7 +3,7 @@
 .param enable_time=1m
 .param clock_cycles=384
 
-* READY rises near 9.8 ms, and the clock stops at 11.7 ms
+* READY rises at 9.7 ms and the clock stops at 11.7 ms, so the drop finds the sequencer in ON
 .param drop_time=14m
 .param drop_length=1m
 .param drop_edge=10u
@@ -19,6 +19,8 @@ RIN NCM IN 100k
 XCL OUT 0 cap_cmim w=25.8u l=25.8u
 
 .control
+* The record runs 2 s so that a reference that recovers slowly can still be timed. Past the
+* clock's last edge the steps are at most 100 us, which keeps a corner near 4 minutes.
 save out vdda ready
 tran 1u 2 0 100u
 set wr_singlescale

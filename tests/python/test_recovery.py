@@ -99,6 +99,15 @@ class RecoveryTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "before a reference window"):
             recovery.reference_before(self.time, values, 0.5e-3, 1e-3)
 
+    def test_ready_must_stay_high(self):
+        ready = 1.2 * (self.time > 5e-3)
+        recovery.held_high(self.time, ready, START, "ready")
+        dropped = ready * (numpy.abs(self.time - 20e-3) > 0.1e-3)
+        with self.assertRaisesRegex(MeasureError, "ready is low at 19.9"):
+            recovery.held_high(self.time, dropped, START, "ready")
+        with self.assertRaisesRegex(MeasureError, "never reaches a logic level"):
+            recovery.held_high(self.time, numpy.zeros_like(self.time), START, "ready")
+
     def test_target_column_must_be_constant(self):
         self.assertEqual(recovery.constant_column(numpy.full(5, SETTLED), "target"), SETTLED)
         with self.assertRaisesRegex(MeasureError, "not constant"):

@@ -17,29 +17,29 @@ XMBI VG VPFIX VDDG VDDG sg13_lv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1
 XMR VG VG DIV VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ replica, weak inversion
 XMPR REF VG DIV VSS sg13_hv_nmos w=0.3u l=60u as=0.05p ad=0.05p ps=0.64u pd=0.64u $ W/L 1/200 of the replica: 0.13 to 0.25 TOhm
 XMBY REF PRECHARGE DIV VSS sg13_hv_nmos w=1u l=0.45u as=0.17p ad=0.17p ps=2.34u pd=2.34u $ shorts the filter in CHARGE and power-down; w 1u settles REF by 26 uV at ss 0 C
-XCREF REF VSS cap_cmim w=81.6u l=81.6u $ 10 pF, and 3.5 pF more from the pair's gate
+XCREF REF VSS cap_cmim w=96.6u l=96.6u $ 14 pF, and 3.5 pF more from the pair's gate. 20 pF no longer settles within CHARGE at ss 0 C
 
 * input pair and tail
 * Thick oxide puts no gate current on REF. The wells sit on TAIL, which follows REF, because a
 * well on VDDG couples a tenth of any supply ripple into REF through the gate's 1.4 pF to the
 * well. W/L 200 keeps TAIL 0.25 V below VDDG at ss 0 C.
-XMT TAIL VPFIX VDDG VDDG sg13_lv_pmos w=6.3u l=31.5u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ half the diode's length: 2 x IBIAS
+XMT TAIL VPFIX VDDG VDDG sg13_lv_pmos w=6.3u l=15.75u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ quarter length: 4 x IBIAS, the pair's shot noise halved in power
 XMA X REF TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40 as=68p ad=68p ps=480u pd=480u $ 800 um2, half the flicker of the thin-oxide 400 um2 pair; fingers of 10u
 XMB D FB TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40 as=68p ad=68p ps=480u pd=480u
 
 * mirror load
-* Only 86 um2 a side, since the gate area on D sets the mirror pole, which must stay
-* several times above the 5 kHz crossover.
-XMD1 D D D1 VSS sg13_lv_nmos w=1u l=28.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three in series: W/L 1/86, Vgs 0.18 V at ff 70 C
-XMD2 D1 D D2 VSS sg13_lv_nmos w=1u l=28.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD3 D2 D VSS VSS sg13_lv_nmos w=1u l=28.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMM1 X D M1 VSS sg13_lv_nmos w=1u l=28.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMM2 M1 D M2 VSS sg13_lv_nmos w=1u l=28.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMM3 M2 D VSS VSS sg13_lv_nmos w=1u l=28.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 343 um2 a side for flicker. The gate area on D sets the mirror pole, so Cc is 12 pF and the
+* crossover stays near 5 kHz.
+XMD1 D D D1 VSS sg13_lv_nmos w=2u l=57.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three in series: W/L 1/86 at 2 x IBIAS
+XMD2 D1 D D2 VSS sg13_lv_nmos w=2u l=57.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3 D2 D VSS VSS sg13_lv_nmos w=2u l=57.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMM1 X D M1 VSS sg13_lv_nmos w=2u l=57.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMM2 M1 D M2 VSS sg13_lv_nmos w=2u l=57.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMM3 M2 D VSS VSS sg13_lv_nmos w=2u l=57.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output stage
-XML VCM VPFIX VDDG VDDG sg13_lv_pmos w=6.3u l=15.75u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ quarter length: 4 x IBIAS, within 3% of four units at every corner
-XMN1 VCM X N1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/20 at 4x the mirror current, so X rests near D; Vgs 0.19 V at ff 70 C
+XML VCM VPFIX VDDG VDDG sg13_lv_pmos w=6.3u l=31.5u as=2.14p ad=2.14p ps=13.28u pd=13.28u $ half length: 2 x IBIAS, since the pin takes no DC current
+XMN1 VCM X N1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/20: X rests 50 mV below D. W/L 1/86 halves the phase margin with its gate on X
 XMN2 N1 X VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost, about 1 uA more in the output stage
@@ -52,13 +52,13 @@ XMSN2 NB2 BST VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 
 * Miller compensation
 * Rz near 1/gm2 of the normal mode cancels the right-half-plane zero. In boost gm2 is about
-* twenty times larger, and with 1.7 MOhm the local loop of XMNB, Cc and Rz has a gain near 35.
+* forty times larger, and with the full Rz the local loop of XMNB, Cc and Rz has a gain of several tens.
 * With a bare VCM pin it rings near 1 MHz and the buffer oscillates, so BST puts 400 kOhm
 * across Rz while the boost current flows.
-XRZ X Z VSS rhigh w=0.5u l=58u b=9 $ 1.7 MOhm
+XRZ X Z VSS rhigh w=0.5u l=58u b=19 $ 3.5 MOhm, near 1/gm2 at half the output current
 XMRZ X BST ZB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ under 7 kOhm on, and in normal mode its gate sits below its source
 XRZB ZB Z VSS rhigh w=0.5u l=67u b=1 $ 400 kOhm
-XCC Z VCM cap_cmim w=75u l=75u $ 8.4 pF
+XCC Z VCM cap_cmim w=89.4u l=89.4u $ 12 pF
 
 * estimated wire loads
 XCW1 DIV VSS cparasitic c=20f

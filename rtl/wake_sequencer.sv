@@ -9,7 +9,7 @@
 // have seen (8.19 ms, slow_cold, 8 mismatch samples). Past 244 cycles READY
 // would break the 10 ms budget.
 module wake_sequencer #(
-    parameter int CHARGE_CYCLES = 48,
+    parameter int CHARGE_CYCLES = 80,
     parameter int SETTLE_FAST_CYCLES = 32,
     parameter int SETTLE_CYCLES = 202
 ) (

@@ -34,11 +34,11 @@ module reset_case #(
     localparam real ENABLE_SET_AT = 8.25;
     localparam real RELEASE_AT = 10.25;
     localparam real CLOCK_START_AT = 14.25;
-    localparam real SECOND_RESET_AT = 330.25;
-    localparam real SECOND_ENABLE_AT = 336.25;
-    localparam real SECOND_RELEASE_AT = 338.25;
-    localparam real ENABLE_LOW_AT = 660.25;
-    localparam real END_AT = 672.0;
+    localparam real SECOND_RESET_AT = 362.25;
+    localparam real SECOND_ENABLE_AT = 368.25;
+    localparam real SECOND_RELEASE_AT = 370.25;
+    localparam real ENABLE_LOW_AT = 724.25;
+    localparam real END_AT = 736.0;
 
     logic CLK;
     logic RST_N = 1'bx;
@@ -206,7 +206,7 @@ module reset_tb;
     initial begin
         int total;
         int woken;
-        #(673.0 * PERIOD);
+        #(737.0 * PERIOD);
         total = 0;
         woken = 0;
         foreach (unknown[index]) begin

@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam real SAMPLE_DELAY = 100.0;
     localparam real MS = 1.0e6;
 
-    localparam int CHARGE_CYCLES = 48;
+    localparam int CHARGE_CYCLES = 80;
     localparam int SETTLE_FAST_CYCLES = 32;
     localparam int SETTLE_CYCLES = 202;
     localparam int SYNC_EDGES = 2;

@@ -16,7 +16,7 @@ XRB DIV VSS VSS rhigh w=0.5u l=150u b=36
 XMBI VG VPFIX VDDG VDDG sg13_lv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ W/L 1/100 of the diode's: 0.1 nA, 1.5 mV on DIV
 XMR VG VG DIV VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ replica, weak inversion
 XMPR REF VG DIV VSS sg13_hv_nmos w=0.3u l=60u as=0.05p ad=0.05p ps=0.64u pd=0.64u $ W/L 1/200 of the replica: 0.13 to 0.25 TOhm
-XMBY REF PRECHARGE DIV VSS sg13_hv_nmos w=1u l=0.45u as=0.17p ad=0.17p ps=2.34u pd=2.34u $ shorts the filter in CHARGE and power-down; w 1u settles REF by 26 uV at ss 0 C
+XMBY REF PRECHARGE DIV VSS sg13_hv_nmos w=0.6u l=0.45u as=0.1p ad=0.1p ps=1.54u pd=1.54u $ shorts the filter in CHARGE and power-down. Its drain junction leaks most of REF's 1 fA at 70 C, so it is no wider than REF's settling needs
 XCREF REF VSS cap_cmim w=96.6u l=96.6u $ 14 pF, and 3.5 pF more from the pair's gate. 20 pF no longer settles within CHARGE at ss 0 C
 
 * input pair and tail

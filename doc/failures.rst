@@ -89,6 +89,59 @@ Oscillation in boost after release
   resistor, and the stability bench measures the loop gain with series and shunt injection,
   with the pin bare and loaded, at every crossing. The wakeup run at slow_cold takes 76 s.
 
+Reference
+---------
+
+Supply ripple through the input pair's wells
+  With REF filtered through the pseudo-resistor and the pair's wells on VDDG, the psrr bench
+  still gave 20.0 dB at tt. REF carried a tenth of the VDDA ripple, because the 800 um2
+  thick-oxide gate couples to its well through about 1.4 pF, against 13 pF on REF. Fix: the
+  pair's wells sit on TAIL, which follows REF, so that capacitance is bootstrapped. The psrr
+  bench then gave 72.5 dB at tt (``signoff sim`` at tt on the first, uncommitted version of
+  the reference).
+
+REF drifting after RELEASE
+  In the wake-up bench at slow_cold REF fell by 0.1 mV/ms after RELEASE and never settled, so
+  OUT moved 0.19 mV over the record's last 2 ms and the wake-up post script refused the run.
+  The static ON state did not drift, and a finer time step or a tighter reltol changed nothing.
+  Holding REF with 0 V sources showed 0.36 pA into the pseudo-resistor's drain and as much into
+  the pair's gate, which is ngspice's default gmin of 1e-12 S across each junction times
+  0.36 V. Against the pseudo-resistor's 4 pS that is no small shunt. Fix: the configuration
+  sets gmin to 1e-15 S for every bench, which tightens the solution and eases no tolerance.
+  The drift is then gone and the pseudo-resistor carries the 0.7 fA that its conductance and
+  REF's offset give.
+
+Operating point at ss, 1.32 V, 0 C with mismatch
+  Two of 20 mismatch samples of the ac bench at that crossing found no operating point, with
+  rhigh's vmax warnings from the divider and the nulling resistor during gmin stepping (the
+  divider then tapped VDDG at 29 MOhm). The same gmin of 1e-12 S across every junction is
+  large beside the nanoamp bias network's conductances, and the gmin and source steps drove
+  the divider's nodes out of rhigh's range. With gmin at 1e-15 S all 20 samples solve on the
+  design of commit 96ce28b and on the present one (``signoff sim ... ac --corner slow_hot
+  --at vdd=1.32 --at temp=0 --samples 20``), and the cutoff_mismatch_crossing row now holds
+  that crossing.
+
+REF's DC value from an operating point
+  The operating point of the ON state put REF from 150 uV above to 270 uV below DIV,
+  depending on the corner and on the solver's options, although leakage can only pull REF
+  down. The kit's cap_cmim has 55 mOhm in series with its plate, and beside that element a
+  few femtoamps into a node whose only DC path is 4 to 8 pS cannot be resolved. Tighter
+  tolerances made the operating point fail. Fix: the wake-up rows take DIV's value in the ON
+  state as REF's target, and the reference bench measures the leakage offset on a copy of the
+  netlist with the REF capacitor left out, which carries no DC current anyway.
+
+REF short of its level at RELEASE with 20 pF
+  With 20 pF on REF and CHARGE lengthened to 80 cycles, REF was still 0.42 mV short of its
+  level at RELEASE at slow_cold, because REF and the pair's gate charge through the divider's
+  16 MOhm there with a time constant of 0.38 ms. Fix: 14 pF on REF, which leaves 28 uV at
+  RELEASE (wake-up bench at slow_cold, REF saved by hand). The reference's noise at OUT is
+  then above its budget, as signoff/pending says.
+
+Bypass leakage
+  The bypass switch across the pseudo-resistor at W 1 um leaked 1.0 fA from REF at 70 C,
+  which with 0.17 TOhm put REF 0.18 mV under DIV at slow_hot. Fix: W 0.6 um, the narrowest
+  that still settles REF within CHARGE at ss 0 C, which leaves 0.13 mV (reference bench).
+
 Switch bank and follower
 ------------------------
 

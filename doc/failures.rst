@@ -142,6 +142,42 @@ Bypass leakage
   which with 0.17 TOhm put REF 0.18 mV under DIV at slow_hot. Fix: W 0.6 um, the narrowest
   that still settles REF within CHARGE at ss 0 C, which leaves 0.13 mV (reference bench).
 
+VCM's noise at OUT above 5 uVrms
+  The budget of the architecture is 5 uVrms of VCM's own noise at OUT from 0.5 to 250 Hz.
+  Three designs were run with the noise bench at tt (``signoff sim``, schematic buffer):
+
+  1. Pseudo-resistor of 0.19 TOhm into 10 pF, thick-oxide pair on a 20 nA tail, 40 nA output
+     stage, 86 um2 mirror: 9.4 uVrms. The pseudo-resistor gave 6.5 uVrms of it, the pair and
+     mirror the rest.
+  2. The same with the tail at 40 nA and the output stage at 20 nA, so the current stayed the
+     same: 8.4 uVrms.
+  3. Then 20 pF on REF, a 343 um2 mirror and Cc of 12 pF: 5.3 uVrms, but REF was 0.42 mV short
+     of its level at RELEASE at slow_cold. With 14 pF, which settles, it is 6.3 uVrms at tt and
+     8.3 uVrms at fast_hot.
+
+  The pseudo-resistor's kT/C goes as 1/(R C^2). R is capped by REF's leakage, 0.9 fA at 70 C
+  against a 0.2 mV share of REF's 0.3 mV, so about 0.2 TOhm. C is capped by REF's charge
+  through the divider's 12 to 16 MOhm within CHARGE, and a lower divider resistance costs
+  current beyond the 15 nA that the reference may add. The pair's shot noise on a 40 nA tail
+  is 2.1 uVrms by itself. The row stays open with its best figure.
+
+Bias line's share of OUT's noise above 10%
+  The budget is 10% of OUT's noise power for the fixed bias line. Runs of the noise bench at
+  tt:
+
+  1. The signed-off design: the bias tree holds 27.8% and the bench's IBIAS mirror 5.3%.
+  2. With the reworked mid-rail buffer the total fell, and the tree holds 30.9% and the IBIAS
+     mirror 6.1%. Most of it is the flicker of the bias mirror's four 40 um2 units, whose copy
+     feeds the fixed line, and it reaches OUT 1:1 through the follower's current source.
+  3. A 10 GOhm and 20 pF filter on the follower's current-source gates (an ideal resistor, to
+     see whether any filter could do it) took the tree's share to 1%, but the gates' own
+     current through 10 GOhm moved the current source's bias and its shot noise and the
+     resistor's kT/C reached OUT, which rose from 20.68 to 22.69 uVrms.
+
+  A fixed line that does not share the tail mirror's noise needs either larger mirror units,
+  which would no longer be the core's tail unit (design review R11), or its own reference leg
+  of about 10 nA, beyond the current budget. The row stays open with its best figure.
+
 Switch bank and follower
 ------------------------
 

@@ -4,7 +4,9 @@
 VSIG NS NREF dc 0 ac 1
 
 .control
-noise v(out) vsig dec 40 0.5 250 1
+* A dec grid from 0.5 Hz never lands on 250 Hz (40 a decade stops at 236.6 Hz), so the band is
+* a lin grid of 0.5 Hz steps, and its ends are printed from the grid itself.
+noise v(out) vsig lin 500 0.5 250 1
 setplot noise2
 let output_noise_uvrms=onoise_total*1e6
 print output_noise_uvrms
@@ -12,8 +14,11 @@ print output_noise_uvrms
 * every device's part, for the shares of the post script
 print all > noise_parts.txt
 
-* output spectrum, for the datasheet's curve
+* output spectrum, for the datasheet's curve, and the band's ends
 setplot previous
+let band_low_hz=vecmin(real(frequency))
+let band_high_hz=vecmax(real(frequency))
+print band_low_hz band_high_hz
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat onoise_spectrum

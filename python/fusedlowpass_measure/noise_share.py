@@ -89,13 +89,17 @@ def block_of(device, blocks):
 
 
 def shares(total, devices, blocks):
-    """[(class, percent)] of every block and device kind that holds noise, the flicker percent and the parts' rms."""
+    """[(class, percent)] of every block and device kind that holds noise, the flicker percent, the parts' rms
+    and {block: percent} of every block that holds noise."""
     power = {}
+    block_power = {}
     flicker = 0.0
     for device, parts in devices.items():
-        group = f"{block_of(device, blocks)}_{device_kind(device)}"
+        block = block_of(device, blocks)
+        group = f"{block}_{device_kind(device)}"
         for source, value in parts:
             power[group] = power.get(group, 0.0) + value * value
+            block_power[block] = block_power.get(block, 0.0) + value * value
             if any(word in source for word in FLICKER_SOURCES):
                 flicker += value * value
     summed = sum(power.values())
@@ -103,13 +107,30 @@ def shares(total, devices, blocks):
     if total <= 0 or abs(parts_rms - total) > TOLERANCE * total:
         raise MeasureError(f"the devices' noise adds up to {parts_rms:g} V, and the total is {total:g} V")
     found = [(group, 100 * value / summed) for group, value in sorted(power.items())]
-    return found, 100 * flicker / summed, parts_rms
+    block_percent = {block: 100 * value / summed for block, value in block_power.items()}
+    return found, 100 * flicker / summed, parts_rms, block_percent
+
+
+def block_figures(requests, block_percent, total, kind):
+    """(name, value) for each NAME=BLOCK request: the block's percent of the power, or its rms in uV at the output."""
+    figures = []
+    for name, block in requests:
+        if block not in block_percent:
+            raise MeasureError(f"block {block} of {name} holds no noise; the blocks are {', '.join(sorted(block_percent))}")
+        percent = block_percent[block]
+        figures.append((name, percent if kind == "share" else 1e6 * total * math.sqrt(percent / 100)))
+    return figures
+
+
+def pair_argument(text, option, form):
+    name, equals, value = text.partition("=")
+    if not equals or not name or not value:
+        raise MeasureError(f"{option} takes {form}, not {text!r}")
+    return name, value
 
 
 def block_argument(text):
-    name, equals, prefix = text.partition("=")
-    if not equals or not name or not prefix:
-        raise MeasureError(f"--block takes NAME=PATH, not {text!r}")
+    name, prefix = pair_argument(text, "--block", "NAME=PATH")
     return name, prefix.lower()
 
 
@@ -117,15 +138,23 @@ def measure(argv):
     parser = Parser(prog="fusedlowpass_measure.noise_share", description=__doc__)
     parser.add_argument("--file", required=True, help="output of 'print all' in the noise2 plot")
     parser.add_argument("--block", action="append", default=[], required=True,
-                        help="NAME=PATH: the devices under instance PATH form block NAME")
+                        help="NAME=PATH: the devices under instance PATH form block NAME (repeat a NAME to join paths)")
+    parser.add_argument("--share", action="append", default=[],
+                        help="FIGURE=BLOCK: print the block's percent of the output noise power as FIGURE")
+    parser.add_argument("--rms", action="append", default=[],
+                        help="FIGURE=BLOCK: print the block's own rms noise at the output, in uV, as FIGURE")
     arguments = parser.parse_args(argv)
     blocks = [block_argument(text) for text in arguments.block]
+    share_requests = [pair_argument(text, "--share", "FIGURE=BLOCK") for text in arguments.share]
+    rms_requests = [pair_argument(text, "--rms", "FIGURE=BLOCK") for text in arguments.rms]
 
     total, devices = device_parts(read_values(arguments.file))
-    found, flicker, parts_rms = shares(total, devices, blocks)
+    found, flicker, parts_rms, block_percent = shares(total, devices, blocks)
     figures = [(f"noise_share_{group}_percent", percent) for group, percent in found]
     figures.append(("noise_flicker_percent", flicker))
     figures.append(("noise_parts_uvrms", parts_rms * 1e6))
+    figures += block_figures(share_requests, block_percent, total, "share")
+    figures += block_figures(rms_requests, block_percent, total, "rms")
     return figures
 
 

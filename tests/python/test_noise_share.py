@@ -105,6 +105,43 @@ class ShareTest(unittest.TestCase):
                 self.assertNotEqual(status, 0)
                 self.assertTrue(lines and lines[-1].startswith("Error:"), lines)
 
+    def test_block_share_and_rms(self):
+        # buffer 6 uV (36 uV2) of a total of 10 uV, bench mirror split over two paths 6 uV (36), core 28 uV2
+        self.write([
+            ("n.xdut.xbuf.xrb.nr1", [("body thermal noise", 6e-6)], None),
+            ("n.xmbr.nsg13_lv_nmos", [("idid", 3e-6), ("flicker", 3e-6)], None),
+            ("n.xmbc.nsg13_lv_nmos", [("idid", math.sqrt(18) * 1e-6)], None),
+            ("n.xdut.xcore.xin.xma.nsg13_lv_pmos", [("idid", math.sqrt(28) * 1e-6)], None),
+        ])
+        arguments = ["--file", str(self.path), *BLOCKS, "--block", "midrail_buffer=xdut.xbuf",
+                     "--block", "ibias_source=xmbr", "--block", "ibias_source=xmbc",
+                     "--rms", "vcm_noise_uvrms=midrail_buffer", "--share", "ibias_source_share_percent=ibias_source",
+                     "--share", "core_share_percent=core"]
+        status, lines = run_main(noise_share.main, arguments)
+        self.assertEqual(status, 0, lines)
+        found = figures(lines)
+        self.assertAlmostEqual(found["vcm_noise_uvrms"], 6.0, places=4)
+        self.assertAlmostEqual(found["ibias_source_share_percent"], 36.0, places=3)
+        self.assertAlmostEqual(found["core_share_percent"], 28.0, places=3)
+        self.assertAlmostEqual(found["noise_share_ibias_source_nmos_percent"], 36.0, places=3)
+
+    def test_block_figures_without_their_block_fail(self):
+        self.write([("n.xdut.xcore.xin.xma.nsg13_lv_pmos", [("idid", 4e-6)], None)])
+        for extra in (["--rms", "vcm_noise_uvrms=midrail_buffer"], ["--share", "bias_line_share_percent=bias_tree"],
+                      ["--share", "bias_line_share_percent"], ["--rms", "=core"]):
+            with self.subTest(extra=extra):
+                status, lines = run_main(noise_share.main, ["--file", str(self.path), *BLOCKS, *extra])
+                self.assertNotEqual(status, 0)
+                self.assertTrue(lines[-1].startswith("Error:"), lines)
+
+    def test_block_figures_of_broken_inputs_fail(self):
+        extra = ["--rms", "vcm_noise_uvrms=core", "--share", "bias_line_share_percent=bias_tree"]
+        for name in ("empty.dat", "noise_no_total.txt", "missing.txt"):
+            with self.subTest(name=name):
+                status, lines = run_main(noise_share.main, ["--file", str(CASES / name), *BLOCKS, *extra])
+                self.assertNotEqual(status, 0)
+                self.assertTrue(lines and lines[-1].startswith("Error:"), lines)
+
     def test_missing_file_and_arguments_fail(self):
         status, _ = run_main(noise_share.main, ["--file", str(self.path), *BLOCKS])
         self.assertNotEqual(status, 0)

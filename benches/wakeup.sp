@@ -5,9 +5,10 @@
 * the input's DC against VCM, as a front end's own offset puts it
 .param input_offset=0
 
-* The clock stops after 384 cycles (11.7 ms), 2.0 ms after READY. Its edges set most of the
-* time steps, and with no transistor load they change nothing once the sequencer is in ON.
-.param clock_cycles=384
+* READY rises at cycle 317 (9.69 ms). The clock stops at cycle 330 (10.07 ms) and the record at
+* 11 ms, 3.7 ms after the slowest wake-up seen, since OUT's target comes from a DC solve of the
+* ON state (fusedlowpass_measure.sequenced) and not from the record's end.
+.param clock_cycles=330
 
 VDDA VDDA 0 {vdd}
 .include common/ibias.inc
@@ -20,11 +21,16 @@ VOFF NOFF NCM {input_offset}
 RIN NOFF IN 100k
 XCL OUT 0 cap_cmim w=25.8u l=25.8u
 
+* control pins' holds, 1 Ohm in the DC solve of the ON state, which runs on its own
+RHOLDBIAS BIAS_ON VDDD 1e12
+RHOLDRELEASE RELEASE VDDD 1e12
+RHOLDBOOST BOOST 0 1e12
+
 .control
-save out en ready
-tran 1u 30m 0 20u
+save out en ready release xdut.xbuf.ref
+tran 1u 11m 0 7u
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat out en ready
+wrdata wakeup.dat out en ready release xdut.xbuf.ref
 rusage time
 .endc

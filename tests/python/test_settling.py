@@ -178,5 +178,90 @@ class CommandTest(unittest.TestCase):
         self.assertTrue(lines[0].startswith("Error:"))
 
 
+class TargetTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.base = Path(self.folder.name)
+        self.time = with_edges(uneven_time(12e-3, 10e-6), ENABLE, 2.5e-3, 9.4e-3)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def record(self, enable, offset=0.0):
+        reference = 0.4 - 2e-3 * numpy.exp(-numpy.clip(self.time - ENABLE, 0, None) / TAU)
+        return write_record(self.base / "wakeup.dat", self.time, {
+            "out": approach(self.time, -FINAL) + offset,
+            "en": enable,
+            "ready": step(self.time, 1.2, 9.4e-3),
+            "release": step(self.time, 1.2, 2.5e-3),
+            "xdut.xbuf.ref": reference})
+
+    def target(self, text):
+        path = self.base / "wakeup_target.txt"
+        path.write_text(text)
+        return path
+
+    def arguments(self, target, *more):
+        return ["--file", str(self.base / "wakeup.dat"), "--column", "out", "--enable-column", "en",
+                "--ready-column", "ready", "--target-file", str(target), *more]
+
+    def test_target_end_and_reference(self):
+        self.record(step(self.time, 1.2, ENABLE), offset=0.2e-3)
+        target = self.target(f"out_on_v = {FINAL:.10e}\nref_on_v = 4.0e-01\n")
+        status, lines = run_main(settling.main, self.arguments(
+            target, "--reference-column", "xdut.xbuf.ref", "--release-column", "release"))
+        self.assertEqual(status, 0, lines)
+        found = figures(lines)
+        self.assertAlmostEqual(found["wakeup_ms_target_v"], FINAL, delta=1e-9)
+        end_error = 0.2 - 1e3 * FINAL * math.exp(-(self.time[-1] - ENABLE) / TAU)
+        self.assertAlmostEqual(found["wakeup_ms_end_error_mv"], end_error, delta=1e-5)
+        self.assertAlmostEqual(found["wakeup_ms"], 1e3 * TAU * math.log(FINAL / 1.2e-3), delta=5e-3)
+        expected = -2.0 * math.exp(-(2.5e-3 + 2.5e-9 - ENABLE) / TAU)
+        self.assertAlmostEqual(found["ref_release_error_mv"], expected, delta=2e-3)
+        self.assertNotIn("wakeup_ms_final_v", found)
+
+    def test_second_rising_edge(self):
+        self.time = with_edges(self.time, 0.5e-3, 0.7e-3)
+        enable = step(self.time, 1.2, 0.5e-3) - step(self.time, 1.2, 0.7e-3) + step(self.time, 1.2, ENABLE)
+        self.record(enable)
+        target = self.target(f"out_on_v = {FINAL:.10e}\n")
+        status, lines = run_main(settling.main, self.arguments(target, "--enable-rises", "2"))
+        self.assertEqual(status, 0, lines)
+        self.assertAlmostEqual(figures(lines)["wakeup_ms"], 1e3 * TAU * math.log(FINAL / 1e-3), delta=5e-3)
+        status, lines = run_main(settling.main, self.arguments(target))
+        self.assertNotEqual(status, 0)
+        self.assertIn("rises 2 times", lines[-1])
+
+    def test_broken_targets_fail(self):
+        self.record(step(self.time, 1.2, ENABLE))
+        cases = {"empty": "", "no name": "ref_on_v = 0.4\n", "garbled": "out_on_v = 0.4x\n"}
+        for label, text in cases.items():
+            with self.subTest(case=label):
+                status, lines = run_main(settling.main, self.arguments(self.target(text)))
+                self.assertNotEqual(status, 0, lines)
+                self.assertTrue(lines[-1].startswith("Error:"), lines)
+        status, lines = run_main(settling.main, self.arguments(self.base / "missing.txt"))
+        self.assertNotEqual(status, 0)
+        self.assertIn("no such file", lines[-1])
+
+    def test_missing_reference_fails(self):
+        self.record(step(self.time, 1.2, ENABLE))
+        target = self.target(f"out_on_v = {FINAL:.10e}\n")
+        for more in (["--reference-column", "xdut.xbuf.ref", "--release-column", "release"],
+                     ["--reference-column", "xdut.xbuf.vref", "--release-column", "release"],
+                     ["--reference-column", "xdut.xbuf.ref"]):
+            with self.subTest(more=more):
+                status, lines = run_main(settling.main, self.arguments(target, *more))
+                self.assertNotEqual(status, 0, lines)
+                self.assertTrue(lines[-1].startswith("Error:"), lines)
+
+    def test_empty_record_fails(self):
+        (self.base / "wakeup.dat").write_text("")
+        status, lines = run_main(settling.main, self.arguments(self.target(f"out_on_v = {FINAL}\n")))
+        self.assertNotEqual(status, 0)
+        self.assertIn("empty", lines[-1])
+
+
 if __name__ == "__main__":
     unittest.main()

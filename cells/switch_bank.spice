@@ -87,7 +87,11 @@ XMH1 HEADER SLEEP VDDA VDDA sg13_lv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u
 XMH2 VDDG SLEEP HEADER VDDA sg13_lv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 * VDDG pull-down: with the header off, every node of the gated blocks would float on
 * femtoamp leakage, and at ss 0 C the operating point of power-down did not converge
-XMDG1 VDDG SLEEP VDDG_D VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum area: its gate oxide leaks while on, and it only holds leakage
+* The resistor and the rail capacitor slow VDDG's fall at power-down to tens of microseconds.
+* The bare stack emptied the rail in 0.1 us, and the gates and wells on it kicked VCM to -62 mV.
+XRDG VDDG VDDG_R VSS rhigh w=0.5u l=150u b=19 $ 10 MOhm: 6 mV on VDDG from the header's 0.6 nA off at ff 70 C
+XCDG VDDG VSS cap_cmim w=115u l=115u $ 20 pF: the gated blocks' 0.2 uA then empty the rail in about 0.1 ms
+XMDG1 VDDG_R SLEEP VDDG_D VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum area: its gate oxide leaks while on, and it only holds leakage
 XMDG2 VDDG_D SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two in series: off while the macro runs
 
 * power-down clamps
@@ -95,7 +99,11 @@ XMCV1 VCM SLEEP CLAMP_V VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 XMCV2 CLAMP_V SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCO1 OUT SLEEP CLAMP_O VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCO2 CLAMP_O SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCP1 VPRE SLEEP CLAMP_P VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds VA, VB and VO through the gates
+* VA, VB and VO empty through the precharge clamp at power-down. Through the bare clamp they fell
+* in microseconds and pulled IN, which only the front end's 100 kOhm holds, 24 mV below VSS
+* through XIN's gates, so the clamp has a resistor in series.
+XRCP VPRE CLAMP_R VSS rhigh w=0.5u l=150u b=1 $ 1 MOhm: C1 and C2 empty in about 0.5 ms
+XMCP1 CLAMP_R SLEEP CLAMP_P VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds VA, VB and VO through the gates
 XMCP2 CLAMP_P SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * precharge gates

@@ -119,6 +119,20 @@ Floating gated rail in power-down
   VDDG to VSS in power-down. The operating point now converges in gmin stepping in every
   sample, and the power-down current at ff 70 C went from 2.37 to 2.39 nA (powerdown bench).
 
+Pins below VSS when EN drops
+  With EN low for one clock in SETTLE (enable_drop bench, tt, pulse clock, switch bank of commit
+  96ce28b), VCM fell to -62.3 mV, IN to -48.9 mV and IBIAS to -182 mV as the sequencer returned
+  to OFF. The stacked minimum pull-down emptied VDDG in about 0.1 us, and the gates and wells on
+  the rail kicked the mid-rail buffer's X and Z nodes to -0.2 V, which Cc carried onto VCM, while
+  the precharge clamp emptied VA and VO in microseconds and pulled IN below VSS through XIN's
+  gates and the front end's 100 kOhm. Fix: 10 MOhm in series with the VDDG pull-down, a 20 pF
+  rail capacitor, and 1 MOhm in series with the precharge clamp. The rail now falls in about
+  0.1 ms and C1 and C2 empty in about 0.5 ms. The lowest pin is then IN, at -6.6 mV at tt,
+  -8.1 mV at slow_cold and -3.3 mV at fast_hot_wcs, and VCM stays above -0.3 mV (enable_drop
+  bench, drawn cells extracted). The power-down current at fast_hot is unchanged at 2.46 nA
+  (powerdown bench), and the wake-up at slow_cold rose by about 0.1 ms (6.25 ms with the pulse
+  clock, against 6.15 ms).
+
 Sequencer and its co-simulation
 -------------------------------
 
@@ -181,6 +195,46 @@ Device totals of the noise analysis
   uVrms, which is also what integrating its spectrum gives. Fix: the noise shares are computed
   from the sources of each device, and the post script fails unless they add up to the total
   within 1 %.
+
+Noise band short of 250 Hz
+  The noise bench ran ``noise ... dec 40 0.5 250``, whose last point is 236.6 Hz, because a
+  decade grid from 0.5 Hz never lands on 250 Hz. The row, the datasheet and the shares
+  integrated 5 % less band than the specification names: 21.66 uVrms at tt (noise bench with
+  the old grid, drawn cells extracted). Fix: a lin grid of 500 points in 0.5 Hz steps, whose
+  ends the bench prints from the grid itself (0.5 and 250 Hz). The same run gives 21.87 uVrms at
+  tt.
+
+ON-state solve beside the co-simulated sequencer
+  An ``op`` in the wakeup deck's control section, before or after its transient, left the
+  second analysis without the sequencer: ngspice printed "mismatched XSPICE/co-simulator input
+  counts: 3/0" and the controls stayed low for the whole record, because Icarus starts only in
+  the first analysis of a process, and ``reset`` does not restart it. Fix: the wakeup,
+  wakeup_offset and enable_drop benches are command benches. ``fusedlowpass_measure.sequenced``
+  runs the deck's circuit twice in separate ngspice processes from the same header, once with
+  1 Ohm holds on the control pins and an ``op`` that writes OUT's and REF's ON-state values, and
+  once with the holds at 1e12 Ohm and the deck's own transient.
+
+Clock edges and the wake-up's CPU time
+  The wake-up's 30 ms record took 18,061 time points (wakeup bench, tt), about 40 a clock
+  period at the pulse source's 5 ns edges, since ngspice cuts its step at every breakpoint. Edges
+  of 1 and 5 us let the bridge pass unknown levels long enough that the logic counted extra edges
+  (RELEASE rose one and 17 cycles early in short runs). A digital oscillator (``d_osc``) took the
+  record to 2,520 points, but its events run ahead of the analog solution. A step rejected after
+  an edge turned time back in Icarus ("time reversal in Icarus Shim VPI", enable_drop bench, tt),
+  and with the repaired switch bank the step into CHARGE at slow_cold stopped at "timestep too
+  small" near NBREF. Fix: the clock is a smooth square wave from a behavioural source, with no
+  breakpoints, into a bridge with a single threshold, and the largest step is 7 us, under half a
+  period. The record stops at 11 ms. The run at tt takes 3,398 time points, and READY is seen
+  6.8 us later than with the pulse source, since the bridge sees each edge at the next step.
+
+Replica followers in the thd bench
+  To read each follower's own current without probing the drawn cell, the thd bench was given
+  four copies of scp_transconductor with every pin held by an ideal source at its original's node
+  voltage. With the copies in the circuit the operating point failed in every stepping method
+  at tt and 0 C, and at 70 C the first time step failed ("trouble with node eoout#branch"). With
+  the copies held at zero for the operating point and brought up over 9 ms, the transient stopped
+  at "timestep too small" near 8.6 ms in XOUT's copy, while each copy alone ran through. The
+  cause is not found yet, and the bench still prints the C2 current for XIN, XREP and XC2.
 
 Bias chain
 ----------

@@ -204,3 +204,156 @@ bench named, on the commit given in doc/corners.rst or in the README's results t
        for the slope factor, the ceiling from the tree's cascode current). The model's fit
        reads only the current in the 0 V sources that hold O and X, and node voltages.
      - The thd, bias, noise and model benches run on the extracted core in CI.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (commit dc1406e) was run outside CI with ripple on both supplies, at a
+crossing with mismatch, with EN dropped for one clock, with IBIAS off nominal, a supply drop
+and an input overload, and its noise shares were read. The figures of the fixes are from the
+CI run that the README's results table names, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - VCM was VSS + VDDG/3 and IN follows VCM, so 50 Hz on VDDA reached OUT at 9.8 dB, and
+       10 mV of 50 Hz on VSS put 3.2 mV on OUT against VSS.
+     - serious
+     - The divider taps its own switched supply VDDR, and a pseudo-resistor of about 0.2 TOhm
+       into 14 pF filters it below 0.2 Hz into REF, which the buffer follows. The buffer's pair
+       is thick oxide with its wells on TAIL, so no gate current and no supply coupling
+       reaches REF.
+     - The psrr_50hz row and the own row vss_rejection_50hz (vss_ripple bench), at least 40 dB
+       at every corner.
+   * - R23
+     - The noise rows integrated to 236.6 Hz and the model's noise to 223.4 Hz.
+     - serious
+     - Every .noise runs on a linear grid from 0.5 to 250 Hz.
+     - The noise bench and the model bench print the band's ends, and the model bench fails
+       unless they are 0.5 and 250 Hz.
+   * - R24
+     - Two of 20 mismatch samples at ss, 1.32 V, 0 C, bcs found no operating point.
+     - serious
+     - ngspice's default gmin of 1e-12 S across every junction is large beside the nanoamp
+       network, and its stepping drove the divider out of rhigh's range. The configuration
+       sets gmin to 1e-15 S, a tighter solution (doc/failures.rst).
+     - The own row cutoff_mismatch_crossing, 20 samples at slow_hot with 1.32 V and 0 C.
+   * - R25
+     - The core made less than half of the output noise; the bias tree 25 % and the divider
+       7.2 uVrms.
+     - serious for the dynamic-range goal
+     - The divider's noise is filtered with REF, the buffer's tail is doubled and its mirror
+       enlarged. VCM's noise at OUT and the bias line's share are still above their budgets,
+       after three recorded attempts each (doc/failures.rst).
+     - Open: the stretch rows vcm_noise, bias_line_share and dynamic_range_target, listed in
+       signoff/pending with their best figures.
+   * - R26
+     - EN low for one clock in SETTLE put VCM at -62 mV as VDDG collapsed.
+     - minor
+     - The VDDG pull-down has 10 MOhm in series and VDDG 20 pF, and the precharge clamp 1 MOhm,
+       so the rail and the capacitors empty in about 0.1 and 0.5 ms.
+     - The enable_drop bench and its own rows at slow_cold and fast_hot_wcs: no pin below
+       -10 mV or above VDDA + 10 mV, wake-up from the second edge at most 10 ms, READY after it.
+   * - R27
+     - The thd bench printed XC2's peak under three names.
+     - minor
+     - XIN's and XC2's outputs carry C2's current and XOUT's C1's, each read from its own
+       output node. XREP's output holds no capacitor, so its peak is read from its own input
+       error, scaled by XC2's.
+     - The thd bench.
+   * - R28
+     - The model's passband gain was 0.9997 against the transistors' 0.9961.
+     - minor
+     - The model carries each transconductor's output conductance, fitted from dc sweeps of
+       its ports.
+     - The own row model_gain_agreement, at most 0.05 dB at every corner.
+   * - R29
+     - The cutoff follows IBIAS as about I to the 0.85, and at fast_hot_wcs with IBIAS 20 % low
+       it is under 80 Hz.
+     - minor
+     - The datasheet gives the IBIAS tolerance over which the cutoff holds at every corner.
+     - ``make ibias-tolerance``, outside CI.
+   * - R30
+     - No run had VDDA drop and return with VDDD up and the sequencer in ON.
+     - minor
+     - The datasheet gives OUT's error and its recovery.
+     - ``make supply-drop``, outside CI.
+   * - R31
+     - Recovery from an input overload is slew-limited.
+     - minor
+     - The datasheet gives the recovery time at the corners that bound it.
+     - ``make overload``, outside CI.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A filtered REF charged through the divider alone was 12 mV short at RELEASE, and
+       thin-oxide gate current through a large resistance would shift it by millivolts.
+     - serious
+     - The bypass shorts the pseudo-resistor in CHARGE and power-down, the divider's
+       Thevenin resistance is 12 MOhm at tt, CHARGE is 80 cycles, and every device on REF is
+       thick oxide. REF's budget of 0.3 mV is split into 0.1 mV for its charge and 0.2 mV for
+       its leakage offset.
+     - The own rows ref_release (wake-up bench, REF at RELEASE against DIV in the ON state's
+       DC solve) and ref_leakage_offset (reference bench), at every corner. The wake-up rows
+       take OUT's target from a DC solve of the ON state.
+   * - R33
+     - A level referred to VSS spreads twice the window.
+     - serious
+     - VCM stays a ratio of the supply.
+     - The reference bench prints VCM at every corner, and the thd rows hold at slow_cold. The
+       crossings and 3 sigma of mismatch were not run for VCM.
+   * - R34
+     - FC high in power-down would leak through a VDDA gate, and code 0 would starve the core.
+     - serious
+     - Open: the programmable cutoff latches FC in the sequencer and decodes 0, 6 and 7 to
+       code 2.
+     - Open: the power-down row with FC at 010 and 111, and the sequencer bench at every code.
+   * - R35
+     - Whole-unit capacitor counts put fusedlowpass4's cutoff 7.5 % low.
+     - serious
+     - Open: the fourth-order variant counts in half plates.
+     - Open: fusedlowpass4's cutoff rows.
+   * - R36
+     - The low-Q section sets fusedlowpass4's THD.
+     - serious
+     - Open: that section's transconductors get a wider linear range.
+     - Open: fusedlowpass4's THD rows.
+   * - R37
+     - Units of IBIAS / 2 cannot centre the 50 Hz code.
+     - serious
+     - Open: units of IBIAS / 16 or finer in bias_reference.
+     - Open: the cutoff rows at every code.
+   * - R38
+     - Code units on the tail line bring its gate current back.
+     - minor
+     - Open: small units or PMOS-side switches, at most 1 % of the line's current.
+     - Open: the bias bench's gate-current figure and the cutoff rows at fast_hot_wcs.
+   * - R39
+     - The macro's area budget did not close.
+     - minor
+     - Open: 0.55 mm2 for the macro with the budget split of the plan.
+     - Open: each leaf's area against its budget and the drawn macro's outline.
+   * - R40
+     - The CI baseline came from a loaded machine, and the wake-up's runs took half of CI.
+     - minor
+     - The wake-up benches run on a clock without breakpoints, with a 12 ms record whose
+       target comes from a DC solve of the ON state, about five times fewer time points.
+     - CI's printed bench times and their total.

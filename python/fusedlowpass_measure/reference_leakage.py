@@ -32,7 +32,8 @@ op
 let ref_leakage_fa=i(vhold)*1e15
 let pseudo_resistor_ps=@n.xdut.xbuf.{device}[gds]*1e12
 let ref_leakage_offset_mv=ref_leakage_fa/pseudo_resistor_ps
-print ref_leakage_fa pseudo_resistor_ps ref_leakage_offset_mv
+let vcm_v=v(vcm)
+print ref_leakage_fa pseudo_resistor_ps ref_leakage_offset_mv vcm_v
 rusage time
 .endc
 .end
@@ -98,7 +99,7 @@ def measure(argv):
     if found or done.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck} (see {log})")
     values = printed_figures(output)
-    names = ("ref_leakage_fa", "pseudo_resistor_ps", "ref_leakage_offset_mv")
+    names = ("ref_leakage_fa", "pseudo_resistor_ps", "ref_leakage_offset_mv", "vcm_v")
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{log} prints no {', '.join(missing)}")

@@ -103,9 +103,10 @@ Operation
      - 0
      - 1
      - 0
-     - 48 (1.46 ms)
+     - 80 (2.44 ms)
      - bias on; the precharge buffer copies IN onto VA and VO through the gates, XC2 charges C2
-       to the core's own offset, and the boosted mid-rail buffer brings up VCM
+       to the core's own offset, the bypass across the reference's filter brings REF to the
+       divider's level, and the boosted mid-rail buffer brings up VCM
    * - SETTLE_FAST
      - 1
      - 1
@@ -130,7 +131,7 @@ Operation
      - normal operation
 
 EN low returns the sequencer to OFF on the next clock edge from any state, and reset lands in
-OFF. READY rises 282 cycles (8.69 ms) after EN is first seen high.
+OFF. READY rises 314 cycles (9.58 ms) after the sequence starts, 9.64 to 9.67 ms after EN rises.
 
 Sequencer interface
 -------------------

@@ -177,7 +177,8 @@ bench named, on the commit given in doc/corners.rst or in the README's results t
        precharge gates, so C1 starts at the input's own level and never at VCM, which the
        front end follows. VB's gate stays open in CHARGE, so XC2 brings C2 to the core's own
        offset, because the followers' offsets at fast_hot_wcs (13 mV from VO to VB) would
-       otherwise need 8 ms to recover. SETTLE is 202 cycles, so READY rises 8.69 ms after EN.
+       otherwise need 8 ms to recover. SETTLE is 202 cycles, so READY rose 8.69 ms after EN
+       (9.67 ms since CHARGE grew to 80 cycles for the filtered reference).
      - The wakeup row at five corners, wakeup_mismatch at slow_cold and fast_hot_wcs, and
        the wake-up with the input 20 mV above and below VCM.
    * - R19

@@ -5,9 +5,11 @@
 // SETTLE for fixed numbers of clock cycles and then raises READY. EN seen low
 // returns it to OFF on the next edge from any state. The state register holds
 // the four outputs themselves, so every output comes straight from a flop.
-// SETTLE puts READY 8.69 ms after EN, 0.50 ms after the slowest wake-up we
-// have seen (8.19 ms, slow_cold, 8 mismatch samples). Past 244 cycles READY
-// would break the 10 ms budget.
+// CHARGE is 80 cycles (2.44 ms), so that REF, filtered below the band, reaches
+// the divider's level through its bypass before RELEASE. READY rises 314
+// cycles after the sequence starts, 9.64 to 9.67 ms after EN; the wakeup rows
+// hold READY after the settled output. Past 212 cycles of SETTLE READY would
+// break the 10 ms budget.
 module wake_sequencer #(
     parameter int CHARGE_CYCLES = 80,
     parameter int SETTLE_FAST_CYCLES = 32,

@@ -117,7 +117,7 @@ clean:
 # Records outside CI: cutoff against IBIAS, VDDA dropped in ON and input overload (design review
 # R29 to R31). Each target prints a table for the datasheet. It fails when signoff sim fails, and
 # the table script fails on any run that printed no figure.
-.PHONY: ibias-tolerance supply-drop overload
+.PHONY: ibias-tolerance supply-drop overload wakeup-long
 RECORD_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
 RECORD_COMMIT = $$(git describe --always --dirty --abbrev=7)
 
@@ -135,6 +135,14 @@ supply-drop: build
 	signoff sim records/records.toml supply_drop --corner $(SUPPLY_DROP_CORNERS) --samples 0 -j 2 \
 	  --out build/supply-drop
 	$(PYTHON) tools/record_tables.py supply-drop --runs build/supply-drop --corners $(SUPPLY_DROP_CORNERS) \
+	  --commit $(RECORD_COMMIT)
+
+# the wake-up with a 2 s record, at the corners of the slowest and the fastest reference
+WAKEUP_LONG_CORNERS := slow_cold,fast_hot
+wakeup-long: build
+	signoff sim records/records.toml wakeup_long --corner $(WAKEUP_LONG_CORNERS) --samples 0 -j 2 \
+	  --out build/wakeup-long
+	$(PYTHON) tools/record_tables.py wakeup-long --runs build/wakeup-long --corners $(WAKEUP_LONG_CORNERS) \
 	  --commit $(RECORD_COMMIT)
 
 OVERLOAD_LEVELS := -0.3,0.3

@@ -1,6 +1,6 @@
-"""Print the datasheet's tables of the records outside CI (IBIAS tolerance, VDDA drop, overload) from their runs.
+"""Print the datasheet's tables of the records outside CI (IBIAS tolerance, VDDA drop, overload, 2 s wake-up) from their runs.
 
-Usage: tools/record_tables.py ibias|supply-drop|overload --runs FOLDER --corners LIST [--points LIST] --commit HASH
+Usage: tools/record_tables.py ibias|supply-drop|overload|wakeup-long --runs FOLDER --corners LIST [--points LIST] --commit HASH
 """
 
 import argparse
@@ -161,6 +161,20 @@ def overload_table(runs, corners, levels, commit):
     return "\n\n".join([caption("make overload", corners, commit), list_table(header, rows)])
 
 
+def wakeup_long_table(runs, corners, commit):
+    header = ["Corner", "OUT's last exit from 1 mV, from EN (ms)", "READY from EN (ms)", "READY's margin (ms)",
+              "OUT's error at 2 s (mV)", "REF at RELEASE against ON (mV)"]
+    rows = []
+    for corner in corners:
+        figures = run_figures(run_folder(runs, "wakeup_long", corner),
+                              ["wakeup_ms", "ready_ms", "ready_margin_ms", "wakeup_ms_end_error_mv",
+                               "ref_release_error_mv"])
+        rows.append([corner, f"{figures['wakeup_ms']:.2f}", f"{figures['ready_ms']:.2f}",
+                     f"{figures['ready_margin_ms']:+.2f}", f"{figures['wakeup_ms_end_error_mv']:+.3f}",
+                     f"{figures['ref_release_error_mv']:+.3f}"])
+    return "\n\n".join([caption("make wakeup-long", corners, commit), list_table(header, rows)])
+
+
 def caption(target, corners, commit):
     return (f".. Printed by tools/record_tables.py from ``{target}`` on commit {commit}\n"
             f"   at {', '.join(corners)},\n   {VIEW}.")
@@ -178,13 +192,13 @@ def number_list(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("table", choices=["ibias", "supply-drop", "overload"])
+    parser.add_argument("table", choices=["ibias", "supply-drop", "overload", "wakeup-long"])
     parser.add_argument("--runs", required=True, help="the --out folder of signoff sim")
     parser.add_argument("--corners", required=True, type=lambda text: text.split(","))
     parser.add_argument("--points", type=number_list, help="IBIAS scales or input levels that were swept")
     parser.add_argument("--commit", required=True)
     arguments = parser.parse_args(argv)
-    if arguments.table != "supply-drop" and not arguments.points:
+    if arguments.table in ("ibias", "overload") and not arguments.points:
         parser.error(f"{arguments.table} needs --points")
     try:
         if arguments.table == "ibias":
@@ -193,6 +207,8 @@ def main(argv=None):
             text = ibias_table(arguments.runs, arguments.corners, sorted(arguments.points), arguments.commit)
         elif arguments.table == "supply-drop":
             text = supply_drop_table(arguments.runs, arguments.corners, arguments.commit)
+        elif arguments.table == "wakeup-long":
+            text = wakeup_long_table(arguments.runs, arguments.corners, arguments.commit)
         else:
             text = overload_table(arguments.runs, arguments.corners, arguments.points, arguments.commit)
     except TableError as error:

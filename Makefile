@@ -129,7 +129,7 @@ ibias-tolerance: build
 	$(PYTHON) tools/record_tables.py ibias --runs build/ibias-tolerance --corners $(RECORD_CORNERS) \
 	  --points $(IBIAS_TOLERANCE_SCALES) --commit $(RECORD_COMMIT)
 
-# about 4 minutes a corner, two at a time
+# two corners at a time
 SUPPLY_DROP_CORNERS := $(RECORD_CORNERS)
 supply-drop: build
 	signoff sim records/records.toml supply_drop --corner $(SUPPLY_DROP_CORNERS) --samples 0 -j 2 \

@@ -19,10 +19,11 @@ RIN NCM IN 100k
 XCL OUT 0 cap_cmim w=25.8u l=25.8u
 
 .control
-* The record runs 2 s so that a reference that recovers slowly can still be timed. Past the
-* clock's last edge the steps are at most 100 us, which keeps a corner near 4 minutes.
+* The record runs 2 s so that a reference that recovers slowly can still be timed. The steps are
+* at most 14 us, under half a clock period, so that the bridge sees every edge
+* (common/sequencer.inc): with steps of 100 us the sequencer missed edges in the wake-up.
 save out vdda ready
-tran 1u 2 0 100u
+tran 1u 2 0 14u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_drop.dat out vdda ready

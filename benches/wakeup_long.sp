@@ -27,9 +27,10 @@ RHOLDRELEASE RELEASE VDDD 1e12
 RHOLDBOOST BOOST 0 1e12
 
 .control
-* Steps of at most 100 us, as in the supply-drop record: 2 s in a few minutes a corner.
+* Steps of at most 14 us, under half a clock period, so that the bridge sees every edge
+* (common/sequencer.inc). With steps of 100 us the sequencer missed edges and stayed in CHARGE.
 save out en ready release xdut.xbuf.ref
-tran 1u 2.001 0 100u
+tran 1u 2.001 0 14u
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup_long.dat out en ready release xdut.xbuf.ref

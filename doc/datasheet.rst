@@ -23,9 +23,12 @@ w0 = Gm / sqrt(C1 C2) and Q = 0.707.
 
 Every current comes from the IBIAS pin, a PTAT current that the chip's reference sinks from a
 PMOS diode in the bias tree. Each tail is four copies of the same 2 um by 20 um PMOS unit as the
-diode, so the cutoff follows IBIAS and holds over temperature. A two-stage Miller buffer sets VCM
-at VDDA/3, a PMOS source follower drives OUT, and the switch bank gates every branch
-off in power-down. The quad and the bias mirror are drawn common-centroid and simulated from
+diode, so the cutoff follows IBIAS and holds over temperature. A two-stage Miller buffer drives
+VCM from REF, a third of VDDA taken by a divider of matched resistors and filtered below 0.1 Hz by
+a pseudo-resistor and 14 pF to VSS, so VCM keeps its DC level with the supply while ripple on
+VDDA at 50 Hz does not reach it, and ripple on VSS moves VCM, IN and OUT together. A bypass
+across the filter brings REF to the divider's level during CHARGE. A PMOS source follower
+drives OUT, and the switch bank gates every branch off in power-down. The quad and the bias mirror are drawn common-centroid and simulated from
 their extracted layout.
 
 .. code-block:: text
@@ -38,7 +41,7 @@ their extracted layout.
     EN, CLK ► wake_sequencer (VDDD)                       C1 = 295 pF, C2 = 148 pF
                 └──► READY                                  ▲ precharge of VA, VO (CHARGE only)
                                            precharge_buffer ┘◄── IN (gated copy, no DC current)
-                                             midrail_buffer ───► VCM (VDDA/3)
+                                             midrail_buffer ───► VCM (VDDA/3, filtered below 0.1 Hz)
     IN (from VCM through 100 kOhm) ──► biquad_core
 
 Pins
@@ -298,10 +301,19 @@ Area
    * - cap_cmim plates of 128.1 um by 128.1 um (C1 twelve, C2 six)
      - 18
      - 295374
+   * - cap_cmim of REF's filter, 96.6 um by 96.6 um (14 pF)
+     - 1
+     - 9332
+   * - cap_cmim of the mid-rail buffer's compensation, 89.4 um by 89.4 um (12 pF)
+     - 1
+     - 7992
+   * - cap_cmim on the gated rail, 115 um by 115 um (20 pF)
+     - 1
+     - 13225
 
 The cells' areas are those of the drawn layout in the run that the characteristics name, and
-the plates' area is their drawn size times their count. The capacitors take nearly nine tenths
-of the drawn area. The other blocks are not drawn yet.
+the plates' area is their schematic size times their count. The capacitors take nearly nine tenths of
+the area in the table. The other blocks are not drawn yet, so their devices are not counted.
 
 .. figure:: plots/scp_transconductor.png
 

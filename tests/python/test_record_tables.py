@@ -155,6 +155,24 @@ class TablesTest(unittest.TestCase):
         self.assertIn("     - +300", lines)
         self.assertEqual(lines.count("     - 16.05"), 2)
 
+    def test_wakeup_long_row(self):
+        write_run(self.runs, "wakeup_long", "slow_cold", DECK_LOG, "wakeup_ms = 5.7213\nready_ms = 9.6604\n"
+                  "ready_margin_ms = 3.9391\nwakeup_ms_target_v = 0.667\nwakeup_ms_end_v = 0.6671\n"
+                  "wakeup_ms_end_error_mv = 0.0412\nref_release_error_mv = -0.029\n")
+        status, lines = run_main(record_tables.main, ["wakeup-long", "--runs", self.runs, "--corners", "slow_cold",
+                                                      "--commit", "abc1234"])
+        self.assertEqual(status, 0, lines)
+        self.assertIn("     - +3.94", lines)
+        self.assertIn("     - +0.041", lines)
+
+    def test_wakeup_long_without_ready_fails(self):
+        write_run(self.runs, "wakeup_long", "fast_hot", DECK_LOG, "wakeup_ms = 3.1\nwakeup_ms_end_error_mv = 0.01\n"
+                  "ref_release_error_mv = 0.02\n")
+        status, lines = run_main(record_tables.main, ["wakeup-long", "--runs", self.runs, "--corners", "fast_hot",
+                                                      "--commit", "abc1234"])
+        self.assertEqual(status, 1)
+        self.assertIn("no figure ready_ms", lines[0])
+
 
 if __name__ == "__main__":
     unittest.main()

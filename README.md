@@ -19,7 +19,7 @@ output within a few milliseconds.
  EN, CLK ► wake_sequencer (VDDD)                       C1 = 295 pF, C2 = 148 pF
              └──► READY                                  ▲ precharge of VA, VO (CHARGE only)
                                         precharge_buffer ┘◄── IN (gated copy, no DC current)
-                                          midrail_buffer ───► VCM (VDDA/3, boosted output stage)
+                                          midrail_buffer ───► VCM (VDDA/3 filtered below 0.1 Hz, boosted output stage)
  IN (from VCM through 100 kOhm) ──► biquad_core
 ```
 

@@ -506,3 +506,12 @@ Model noise band short of 250 Hz
   96ce28b, its fit run again to 250 Hz). Fix: every .noise of the bench runs on a linear grid
   of 250 points from 0.5 to 250 Hz, the fit fails on a spectrum without both ends, and the
   bench prints the ends of the model's grid and fails unless they are 0.5 and 250 Hz.
+
+Long records that missed clock edges
+  The supply-drop record ran 2 s with steps of up to 100 us, and a first 2 s wake-up record did
+  the same. The co-simulated sequencer sees the clock only at the analog time points, so with
+  steps longer than half a clock period (15.26 us) it missed edges: in the wake-up record it
+  stayed in CHARGE for the whole 2 s at slow_cold and fast_hot (make wakeup-long on commit
+  c2d8eb9), and READY never rose. The supply-drop figures made that way may hold a sequence
+  that ran slower than the RTL's. Fix: both records take steps of at most 14 us, as the
+  sequencer's include says, and the supply-drop record is made again.

@@ -70,7 +70,9 @@ and a flicker noise current at O (``white_noise`` and ``flicker_noise``, S = S_w
 and XIN has an independent one of its own at X, since the devices that set the current at X
 are not those at O. The X outputs of the other three go to VSS, where their noise does not
 count. The front end refers its output to VCM, so VCM's own noise rides on IN. The model
-puts it in series with IN ahead of XIN as a voltage noise (white and flicker again). The
+puts it in series with IN ahead of XIN as a voltage noise: white, flicker, and a 1/f^2 part
+(``flicker_noise`` with exponent 2, S = S_w (1 + f_c / f + (f_d / f)^2)), since REF's filter,
+whose pole lies near 0.05 Hz, turns the divider's noise into 1/f^2 across the band. The
 model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
 ``idtmod`` or ``absdelay``.
 
@@ -125,9 +127,10 @@ model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
      - V2/Hz, Hz
      - the follower's output noise and its flicker corner
      - follower .noise
-   * - reference_noise_white, reference_noise_corner
-     - V2/Hz, Hz
-     - VCM's noise, in series with IN, and its flicker corner
+   * - reference_noise_white, reference_noise_corner, reference_noise_drift
+     - V2/Hz, Hz, Hz
+     - VCM's noise, in series with IN: its white level, its flicker corner, and the frequency at
+       which the 1/f^2 part that REF's filter makes equals the white level
      - the transistor macro's .noise of VCM
    * - follower_conductance
      - S
@@ -165,7 +168,8 @@ node voltages are read, never a device inside a drawn cell.
      - a straight line, read at V_ref; white plus flicker
    * - VCM noise
      - the whole transistor macro in the ON state, as in the ac bench; .noise of VCM
-     - white plus flicker
+     - white, flicker and 1/f^2, by least squares on the relative error, leaving out any term
+       that the full fit weights below zero
    * - capacitors
      - the XCA plates of biquad_core on one source and the XCB plates on another, ac at 50, 125
        and 200 Hz, with the corner's cap_cmim model

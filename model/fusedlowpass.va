@@ -20,9 +20,11 @@ module fusedlowpass_model(in, out, vss);
     parameter real noise_x_white = 0 from [0:inf);
     parameter real noise_x_corner = 0 from [0:inf);
 
-    // VCM's own noise, which reaches IN through the front end
+    // VCM's own noise, which reaches IN through the front end: white, flicker, and the 1/f^2 of
+    // REF's filter, equal to the white level at reference_noise_drift
     parameter real reference_noise_white = 0 from [0:inf);
     parameter real reference_noise_corner = 0 from [0:inf);
+    parameter real reference_noise_drift = 0 from [0:inf);
 
     // capacitors
     parameter real c1 = 295e-12 from (0:inf);
@@ -49,7 +51,9 @@ module fusedlowpass_model(in, out, vss);
 
         // The input is referred to VCM, so VCM's noise adds to IN ahead of XIN.
         V(drive, in) <+ white_noise(reference_noise_white, "reference_white")
-                        + flicker_noise(reference_noise_white * reference_noise_corner, 1, "reference_flicker");
+                        + flicker_noise(reference_noise_white * reference_noise_corner, 1, "reference_flicker")
+                        + flicker_noise(reference_noise_white * reference_noise_drift * reference_noise_drift, 2,
+                                        "reference_drift");
 
         // XIN: P = IN, O = VA, X = VC
         I(vss, va) <+ in_va - conductance_o * (V(va, vss) - port_level);

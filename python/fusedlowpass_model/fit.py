@@ -123,8 +123,10 @@ def fit_tanh(drive, current, share=TANH_SHARE):
     return limit / linear_range, linear_range, offset
 
 
-def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
-    """(white, corner): the power density white (1 + corner / f) that fits the amplitude density in low to high."""
+def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH, drift=False):
+    """(white, corner): the power density white (1 + corner / f) that fits the amplitude density in low to high.
+    With drift, (white, corner, drift): white (1 + corner / f + (drift / f)^2), for a spectrum that a filter's
+    pole below the band turns into 1/f^2 at its low end."""
     frequency = numpy.asarray(frequency, dtype=float)
     density = numpy.asarray(density, dtype=float)
     band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
@@ -136,6 +138,9 @@ def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
     f, power = frequency[band], density[band] ** 2
     if not (numpy.all(numpy.isfinite(power)) and numpy.all(density[band] > 0)):
         raise MeasureError("the noise spectrum holds a value that is not positive or not finite")
+
+    if drift:
+        return fit_noise_with_drift(f, power)
 
     # Least squares on the relative error, which is linear in white and white x corner.
     rows = numpy.column_stack([1 / power, 1 / (f * power)])
@@ -149,6 +154,30 @@ def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
     if worst > NOISE_MISFIT:
         raise MeasureError(f"the noise spectrum departs from white plus flicker by {100 * worst:.2g}% in power")
     return float(white), float(flicker / white)
+
+
+def fit_noise_with_drift(f, power):
+    """(white, corner, drift) over the band's points: least squares on the relative error, with every term
+    that the full fit gives a negative weight left out."""
+    terms = [1 / power, 1 / (f * power), 1 / (f * f * power)]
+    best = None
+    for kept in ((0, 1, 2), (0, 1), (0, 2), (0,)):
+        rows = numpy.column_stack([terms[index] for index in kept])
+        solution, *_ = numpy.linalg.lstsq(rows, numpy.ones_like(f), rcond=None)
+        if numpy.any(solution < 0):
+            continue
+        weights = [0.0, 0.0, 0.0]
+        for index, value in zip(kept, solution):
+            weights[index] = float(value)
+        worst = float(numpy.max(numpy.abs((weights[0] + weights[1] / f + weights[2] / f ** 2) / power - 1)))
+        if best is None or worst < best[0]:
+            best = (worst, weights)
+    if best is None or not best[1][0] > 0:
+        raise MeasureError("the noise spectrum gives no positive white level")
+    worst, (white, flicker, drift) = best
+    if worst > NOISE_MISFIT:
+        raise MeasureError(f"the noise spectrum departs from white, flicker and 1/f^2 by {100 * worst:.2g}% in power")
+    return white, flicker / white, math.sqrt(drift / white)
 
 
 def fit_line(drive, output, reference):
@@ -241,7 +270,9 @@ def fit_folder(folder, reference):
     follower_white, follower_corner = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"))
 
     spectrum = Record.read(folder / REFERENCE_NOISE, scale="frequency")
-    reference_white, reference_corner = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"))
+    # REF's filter turns the divider's and its own noise into 1/f^2 above its pole near 0.05 Hz.
+    reference_white, reference_corner, reference_drift = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"),
+                                                                   drift=True)
 
     capacitors = Record.read(folder / CAPACITORS, scale="frequency")
     return {
@@ -257,6 +288,7 @@ def fit_folder(folder, reference):
         "noise_x_corner": noise["x"][1],
         "reference_noise_white": reference_white,
         "reference_noise_corner": reference_corner,
+        "reference_noise_drift": reference_drift,
         "c1": capacitance(capacitors, "c1"),
         "c2": capacitance(capacitors, "c2"),
         "follower_offset": follower_offset,
@@ -284,6 +316,7 @@ def figures(parameters):
         ("noise_x_corner_hz", p["noise_x_corner"]),
         ("reference_noise_white_nv", math.sqrt(p["reference_noise_white"]) * 1e9),
         ("reference_noise_corner_hz", p["reference_noise_corner"]),
+        ("reference_noise_drift_hz", p["reference_noise_drift"]),
         ("c1_pf", p["c1"] * 1e12),
         ("c2_pf", p["c2"] * 1e12),
         ("follower_offset_mv", p["follower_offset"] * 1e3),

@@ -25,10 +25,11 @@ def sweep(gm=GM, linear_range=RANGE, offset=OFFSET, span=0.15, step=0.005):
     return drive, gm * linear_range * numpy.tanh((drive - offset) / linear_range)
 
 
-def spectrum(white, corner, low=0.5, high=250, points=250):
-    """A white plus flicker density on the bench's linear grid, which holds both ends of the band."""
+def spectrum(white, corner, low=0.5, high=250, points=250, drift=0.0):
+    """A white plus flicker density, with a 1/f^2 part equal to white at drift, on the bench's linear grid,
+    which holds both ends of the band."""
     frequency = numpy.linspace(low, high, points)
-    return frequency, numpy.sqrt(white * (1 + corner / frequency))
+    return frequency, numpy.sqrt(white * (1 + corner / frequency + (drift / frequency) ** 2))
 
 
 def decade_spectrum(white, corner, low=0.5, high=250, per_decade=20):
@@ -66,9 +67,11 @@ def write_runs(folder, gm=GM, linear_range=RANGE, complement=1.0):
                                     (fit.TRANSCONDUCTOR_PORT_X, "x", CONDUCTANCE_X)):
         voltage, current = port_sweep(conductance)
         write(folder / name, {"v-sweep": voltage, f"v({port})": voltage, f"i(v{port})": current})
-    for name, white, corner in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4), (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0),
-                                (fit.FOLLOWER_NOISE, 2.8e-13, 50.0), (fit.REFERENCE_NOISE, 9.0e-14, 20.0)):
-        frequency, density = spectrum(white, corner)
+    for name, white, corner, drift in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4, 0.0),
+                                       (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0, 0.0),
+                                       (fit.FOLLOWER_NOISE, 2.8e-13, 50.0, 0.0),
+                                       (fit.REFERENCE_NOISE, 9.0e-14, 20.0, 11.0)):
+        frequency, density = spectrum(white, corner, drift=drift)
         write(folder / name, {"frequency": frequency, "onoise_spectrum": density})
     inputs = numpy.linspace(LEVEL - 0.1, LEVEL + 0.1, 21)
     write(folder / fit.FOLLOWER_DC, {"v-sweep": inputs, "v(in)": inputs, "v(out)": 0.995 * (inputs - LEVEL) + LEVEL + 0.265})
@@ -162,6 +165,34 @@ class NoiseTest(unittest.TestCase):
             fit.fit_noise(frequency, density * (1 + 0.5 * numpy.sin(numpy.log(frequency) * 3)))
 
 
+class NoiseDriftTest(unittest.TestCase):
+
+    def test_white_flicker_and_drift(self):
+        white, corner, drift = fit.fit_noise(*spectrum(9.6e-14, 16.4, drift=11.0), drift=True)
+        self.assertAlmostEqual(white / 9.6e-14, 1, delta=1e-6)
+        self.assertAlmostEqual(corner, 16.4, delta=1e-4)
+        self.assertAlmostEqual(drift, 11.0, delta=1e-5)
+
+    def test_terms_left_out(self):
+        white, corner, drift = fit.fit_noise(*spectrum(9.6e-14, 16.4), drift=True)
+        self.assertAlmostEqual(corner, 16.4, delta=1e-4)
+        self.assertLess(drift, 1e-3)
+        white, corner, drift = fit.fit_noise(*spectrum(9.6e-14, 0, drift=11.0), drift=True)
+        self.assertLess(corner, 1e-4)
+        self.assertAlmostEqual(drift, 11.0, delta=1e-5)
+
+    def test_drift_without_the_term_fails(self):
+        with self.assertRaisesRegex(MeasureError, "departs from white plus flicker"):
+            fit.fit_noise(*spectrum(9.6e-14, 16.4, drift=11.0))
+
+    def test_bad_spectrum_fails(self):
+        frequency, density = spectrum(9.6e-14, 16.4, drift=11.0)
+        with self.assertRaisesRegex(MeasureError, "departs from white, flicker and 1/f"):
+            fit.fit_noise(frequency, density * (1 + 0.5 * numpy.sin(numpy.log(frequency) * 3)), drift=True)
+        with self.assertRaisesRegex(MeasureError, "no point at 250 Hz"):
+            fit.fit_noise(frequency[:-1], density[:-1], drift=True)
+
+
 class LineTest(unittest.TestCase):
 
     def test_gain_and_offset(self):
@@ -234,6 +265,7 @@ class FolderTest(unittest.TestCase):
         self.assertAlmostEqual(p["follower_noise_corner"], 50.0, delta=1e-2)
         self.assertAlmostEqual(p["reference_noise_white"] / 9.0e-14, 1, delta=1e-4)
         self.assertAlmostEqual(p["reference_noise_corner"], 20.0, delta=1e-2)
+        self.assertAlmostEqual(p["reference_noise_drift"], 11.0, delta=1e-3)
 
     def test_command_prints_figures_and_instance(self):
         instance = self.folder / "fit.inc"

@@ -1,6 +1,8 @@
 """Analysis time of each bench in a sign-off run, read from the ngspice logs that it left.
 
-A command bench leaves command.log in place of run.log and prints its time in ngspice's form.
+A command bench leaves command.log in place of run.log and prints its time in ngspice's form there,
+or leaves the logs of the ngspice runs that it made beside it, whose times are then added up. A run
+with no time at all fails the table, since its time would be missing from the total.
 """
 
 import pathlib
@@ -24,6 +26,10 @@ def main(root):
     for log in runs:
         bench = log.parent.parent.name
         found = TIME.findall(log.read_text(errors="replace"))
+        if not found and log.name == "command.log":
+            for other in sorted(log.parent.glob("*.log")):
+                if other != log:
+                    found += TIME.findall(other.read_text(errors="replace"))
         seconds, count, missing = table.get(bench, (0.0, 0, 0))
         if found:
             table[bench] = (seconds + sum(map(float, found)), count + 1, missing)
@@ -33,6 +39,10 @@ def main(root):
     for bench, (seconds, count, missing) in sorted(table.items()):
         print(f"{bench:<12} {count:>5} {seconds:>11.1f} {missing:>8}")
     print(f"{'total':<12} {sum(v[1] for v in table.values()):>5} {sum(v[0] for v in table.values()):>11.1f}")
+    missing = sum(v[2] for v in table.values())
+    if missing:
+        print(f"Error: {missing} runs left no analysis time")
+        return 1
     return 0
 
 

@@ -358,3 +358,41 @@ Review of the plan beyond the specification
      - The wake-up benches run on a clock without breakpoints, with a 12 ms record whose
        target comes from a DC solve of the ON state, about five times fewer time points.
      - CI's printed bench times and their total.
+
+Review of the new reference
+---------------------------
+
+The macro with its filtered reference was run through CI on commit 11ab1b2, and its weakest
+supply rejection was traced by hand: the psrr deck of that run at slow_cold, run again with
+the nodes inside the macro printed and, in turn, the fixed line's sink and the bench's IBIAS
+sink replaced by ideal current sources (those edits are not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The supply rejection at slow_cold is 45.7 dB against the 50 dB it was designed for.
+       VCM moves by -64.7 dB there, but OUT moves by -46.3 dB against the core's output: the
+       IBIAS pin sits 0.23 V above VSS at ss, 1.08 V and 0 C, below the two stacked PMOS
+       diodes of the bias tree, so the bench's cascoded NMOS sink, which stands in for the
+       chip's reference, leaves saturation (0.03 V across its cascode). Its current then
+       follows the supply, and the fixed line and the follower's current source follow it.
+       With an ideal IBIAS sink the rejection is 72.8 dB at slow_cold.
+     - minor: the 40 dB row is met at every corner.
+     - Open: bias_reference, split out of bias_tree for the programmable cutoff, gives the
+       IBIAS pin room for a cascoded sink at the lowest supply, and the datasheet states the
+       pin's voltage and the sink's output resistance that the rejection needs.
+     - Open: the psrr_50hz row at slow_cold, aimed at 50 dB again with the bench's sink.
+   * - R42
+     - The supply-drop record stepped by up to 100 us, more than half a clock period, so the
+       co-simulated sequencer missed clock edges; a 2 s wake-up record made that way stayed in
+       CHARGE and READY never rose.
+     - serious, for the records outside CI
+     - Both long records step by at most 14 us, and the supply-drop record was made again.
+     - make supply-drop and make wakeup-long, whose tables name their runs.

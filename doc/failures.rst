@@ -515,3 +515,11 @@ Long records that missed clock edges
   c2d8eb9), and READY never rose. The supply-drop figures made that way may hold a sequence
   that ran slower than the RTL's. Fix: both records take steps of at most 14 us, as the
   sequencer's include says, and the supply-drop record is made again.
+
+Supply rejection at slow_cold short of its aim
+  The reference was designed for 50 dB of supply rejection at 50 Hz, and it gave 45.7 dB at
+  slow_cold against 58 to 71 dB at the other corners (.ci/run on commit 11ab1b2, drawn cells
+  extracted, the rest schematic). Cause: the IBIAS pin sits 0.23 V above VSS there, so the
+  bench's cascoded NMOS sink leaves saturation and IBIAS follows the supply (design review,
+  R41). With an ideal sink in its place the rejection is 72.8 dB. Fix: open, with the
+  reference's own block in the next step; the 40 dB row is met.

@@ -4,7 +4,7 @@ fusedlowpass datasheet
 fusedlowpass is a second-order Butterworth lowpass with a 98 Hz cutoff for the ECG/EEG channel
 of a wearable sensor, built as a power-gated analog hard macro on IHP SG13G2. It takes the
 front-end amplifier's output, referred to the VCM pin that it provides, and drives the 1 pF
-sampling capacitor of the ADC. It draws about 260 nW from a 1.08 to 1.32 V supply, and a
+sampling capacitor of the ADC. It draws about 275 nW from a 1.08 to 1.32 V supply, and a
 wake-up sequencer on the digital supply brings it from power-down to a settled output in under
 7 ms (see Electrical characteristics for the run and the view of each figure).
 
@@ -27,9 +27,12 @@ diode, so the cutoff follows IBIAS and holds over temperature. A two-stage Mille
 VCM from REF, a third of VDDA taken by a divider of matched resistors and filtered below 0.1 Hz by
 a pseudo-resistor and 14 pF to VSS, so VCM keeps its DC level with the supply while ripple on
 VDDA at 50 Hz does not reach it, and ripple on VSS moves VCM, IN and OUT together. A bypass
-across the filter brings REF to the divider's level during CHARGE. A PMOS source follower
-drives OUT, and the switch bank gates every branch off in power-down. The quad and the bias mirror are drawn common-centroid and simulated from
-their extracted layout.
+across the filter brings REF to the divider's level during CHARGE. The new reference and its
+buffer draw 12.9 nA more than the unfiltered VDDA/3 before them (274.6 nW against 259.1 nW at
+tt, power bench of .ci/run on commits 3e37a8a and f1b90b7), and no part of the reference
+biases itself, so it needs no start-up circuit. A PMOS source follower drives OUT, and the
+switch bank gates every branch off in power-down. The quad and the bias mirror are drawn
+common-centroid and simulated from their extracted layout.
 
 .. code-block:: text
 
@@ -62,7 +65,8 @@ Pins
    * - IBIAS
      - input
      - PTAT bias current, 10 nA at 27 C (10 nA x T / 300.15 K), sunk by the chip's reference
-       from a PMOS diode inside the macro; the pin sits about two Vsg below VDDA
+       from a PMOS diode inside the macro; the pin sits about two Vsg below VDDA, 0.23 V
+       above VSS at slow_cold and 0.48 V at tt (psrr deck's operating point, schematic)
    * - IN
      - input
      - filter input, DC within 100 mV of VCM, from a source of up to 100 kOhm
@@ -72,7 +76,8 @@ Pins
        (OUT sits 267 mV above VCM at tt, power bench of the run that the tables name)
    * - VCM
      - output
-     - mid-rail reference, VDDA/3, for the front end; no DC load
+     - mid-rail reference for the front end, VDDA/3 at DC and filtered below 0.1 Hz, so it
+       does not follow supply ripple in the band; no DC load
    * - BIAS_ON, RELEASE, BOOST
      - input
      - controls from the sequencer at VDDD levels, all low in power-down
@@ -160,13 +165,27 @@ Interface rules
 * EN must be low whenever VDDA is off. The sequencer runs on VDDD and cannot see VDDA, so a
   supply that returns with EN high finds the core without its precharge, and the output then
   needs more than 10 ms to settle.
-* The output is valid once READY is high. READY comes at least 2.38 ms after the output has
-  settled within 1 mV in every wake-up run of the sign-off (table below).
+* The output is valid once READY is high. READY comes at least 3.48 ms after the output has
+  settled within 1 mV in every wake-up run of the sign-off (table below), and the 2 s records
+  of the wake-up keep OUT within 1 mV of the ON state's DC solve after READY (Records outside
+  CI).
+* The supply rejection rests on IBIAS not moving with the supply. At slow_cold the pin sits
+  0.23 V above VSS, where the bench's cascoded NMOS sink leaves saturation and its current
+  moves by about 18 % per volt of VDDA, which costs 27 dB of rejection at that corner (design
+  review, R41). The output follower's current source turns a relative change of IBIAS into
+  about n U_T (30 mV) times as much on OUT, so, by that estimate, a sink that moves by less
+  than 3 % per volt keeps this path 60 dB down.
 * The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
   and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
   ``--at input_offset=-0.1,-0.05,0.05,0.1`` on commit 90ebe62 (drawn cells extracted) the
   wake-up is 5.51, 5.27, 4.88 and 4.78 ms at fast_hot_wcs, and 6.61 and 5.65 ms at slow_cold
   for 100 mV below and above VCM. Wider offsets were not run.
+* EN may fall and rise again at any time. With EN low for one clock in SETTLE, IBIAS, IN, OUT
+  and VCM stay within 8.3 mV below VSS and 383 mV below VDDA, and the wake-up from the second
+  edge is at most 5.08 ms (enable_drop rows). The control pins, driven by the kit's
+  sg13g2_buf_1, overshoot to 29.9 mV below VSS and 33.5 mV above VDDA for a few nanoseconds on
+  their own edges at slow_cold, in every wake-up; those excursions are the drivers' and are
+  not held to the rows' 10 mV.
 * OUT sits one PMOS Vsg above the core's output, so the ADC should take VCM plus that shift as
   its reference, or be calibrated. The shift's spread over mismatch is in the table.
 * An ADC whose sampler resets its 1 pF to VSS before each acquisition needs an acquisition time
@@ -174,7 +193,7 @@ Interface rules
 * The ADC's 1 pF samples the follower's wideband noise as well as the filter's band. The noise
   bench integrates the output noise up to 100 MHz, past the follower's pole, which gives the
   noise that the held charge carries: about 99 uVrms at tt, or 0.1 fC rms (620 electrons) on
-  1 pF, and up to 110 uVrms at fast_hot. This comes from .noise of the static ON state, and
+  1 pF, and up to 111 uVrms at fast_hot. This comes from .noise of the static ON state, and
   since ngspice has no periodic noise analysis it is an estimate.
 
 Electrical characteristics
@@ -192,16 +211,24 @@ a bench that does not run at that corner.
 
 .. include:: characteristics.rst
 
-The supply rejection is low because VCM is VDDA/3 and the input is referred to VCM, so a third of
-any VDDA ripple reaches the output. Taking OUT against VCM helps little, because IN carries the
-ripple through the filter, which at 50 Hz shifts its phase by about 45 degrees, so OUT and VCM no
-longer move together. The 40 dB stretch goal is not met.
+VCM is a third of VDDA at DC, but REF, which the buffer follows, is filtered below 0.1 Hz, so
+50 Hz on VDDA reaches VCM, and through the front end IN, 64.7 dB down at slow_cold. The rejection
+of OUT is 71.4 dB at tt and at least 45.7 dB (slow_cold) at every corner, against the 40 dB
+row. At slow_cold OUT moves against the core's output through the output follower's current
+source, because the bench's IBIAS sink there leaves saturation and IBIAS follows the supply
+(design review, R41). With an ideal sink the rejection at slow_cold is 72.8 dB (psrr deck at
+slow_cold with the sink replaced, run by hand, schematic). Ripple on VSS against the bench's
+ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
+against VSS rejects it by at least 59.7 dB (fast_hot, vss_ripple bench).
 
 The noise bench's post script splits the output noise power by block and device kind. At tt, in
-the run that the tables name, the
-core's PMOS pairs give about 31 %, its NMOS mirror stacks 12 %, the bias tree 28 % (mostly the
-PMOS diodes on VTAIL and VPFIX), the mid-rail buffer 20 % (11 % from its resistor divider), the
-output follower 4 % and the bench's IBIAS mirror 5 %. Flicker noise makes up 32 % of the total.
+the run that the tables name, the core's PMOS pairs give about 34 %, its NMOS mirror stacks
+13 %, the bias tree 34 % (mostly the PMOS diodes on VTAIL and VPFIX), the mid-rail buffer 9 %
+(under 0.01 % from its resistor divider, which REF's filter removes), the output follower 4 %
+and the bench's IBIAS mirror 6 %. Flicker noise makes up 33 % of the total. VCM's own noise
+reaches OUT at 5.2 to 8.3 uVrms over the corners and the fixed bias line carries 32 to 36 % of
+the output noise power, against the stretch budgets of 5 uVrms and 10 %, which stay open with
+three recorded attempts (design failures).
 
 Curves
 ------
@@ -279,9 +306,13 @@ buffer costs nothing in the ON state, since its tail is open there. Its own offs
 0.7 mV over 0.26 to 0.56 V at its input (dc run of the buffer alone, fast_hot_wcs and slow_cold,
 schematic).
 
-SETTLE (202 cycles) was set from the slowest wake-up seen while the bias chain was being
-repaired. The characteristics give the wake-up and READY's lead at each corner, over mismatch
-and with the input off VCM.
+REF is charged during CHARGE through the bypass across its filter, from the divider's
+Thevenin resistance of 12 MOhm, so it starts RELEASE within 0.03 mV of the ON state's DC value
+at every corner (ref_release row). CHARGE is 80 cycles for that charge. SETTLE (202 cycles)
+was set from the slowest wake-up seen while the bias chain was being repaired, and READY now
+leads the slowest sample by 3.48 ms. The characteristics give the wake-up and READY's lead at
+each corner, over mismatch and with the input off VCM, each judged against a DC solve of the ON
+state rather than the record's end.
 
 Area
 ----
@@ -312,8 +343,9 @@ Area
      - 13225
 
 The cells' areas are those of the drawn layout in the run that the characteristics name, and
-the plates' area is their schematic size times their count. The capacitors take nearly nine tenths of
-the area in the table. The other blocks are not drawn yet, so their devices are not counted.
+the plates' area is their schematic size times their count. The capacitors take nearly nine
+tenths of the area in the table. The other blocks are not drawn yet, so their devices are not
+counted.
 
 .. figure:: plots/scp_transconductor.png
 

@@ -262,6 +262,10 @@ CI run that the README's results table names, unless another run is named.
        so the rail and the capacitors empty in about 0.1 and 0.5 ms.
      - The enable_drop bench and its own rows at slow_cold and fast_hot_wcs: no pin below
        -10 mV or above VDDA + 10 mV, wake-up from the second edge at most 10 ms, READY after it.
+       The rows hold IBIAS, IN, OUT and VCM. The control pins are not held to them: the bench
+       prints their extremes too, -29.9 mV and VDDA + 33.5 mV at slow_cold, which are the
+       kit's sg13g2_buf_1 overshooting its own rail for a few nanoseconds on each of its edges,
+       in every wake-up and not only after the drop, and which forward-bias no junction.
    * - R27
      - The thd bench printed XC2's peak under three names.
      - minor

@@ -5,8 +5,9 @@ hard macro on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is a 1
 second-order Butterworth lowpass made of four PMOS source-coupled-pair followers in a
 subthreshold gm-C biquad, after "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold Lowpass Filter
 for EEG/ECG Recording" (sections II and III). It runs from 1.08 to 1.32 V over 0 to 70 C, takes
-259 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
-output within a few milliseconds.
+275 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
+output within a few milliseconds. Its VCM is a third of the supply filtered below 0.1 Hz, and
+OUT rejects ripple at 50 Hz on either supply by at least 45 dB.
 
 ## Block diagram
 
@@ -36,7 +37,7 @@ does not depend on where the input's DC sits.
 ## Results
 
 Every figure below was read from one run of `.ci/run` (`make check`) on a clean clone of commit
-f1b90b7, with an empty HOME and no `../shared` beside the clone, so that run's lock check had
+3e37a8a, with an empty HOME and no `../shared` beside the clone, so that run's lock check had
 nothing to compare (`signoff lock` passed in the work tree). All three configurations ended in
 `SIGNOFF PASS`. The transistor figures come from the extracted layout of scp_transconductor and
 bias_mirror (capacitance only) with every other block from its schematic and the schematic
@@ -47,44 +48,60 @@ wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fas
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.54 Hz | 87.32 Hz (fast_hot_wcs) and 111.48 Hz (slow_hot) | met |
-| cutoff at the crossings (slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C) | 80 to 120 Hz | | 87.32 to 113.31 Hz | met |
-| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.96 Hz (fast_hot_wcs) to 113.07 Hz (slow_hot) | met |
-| output noise, 0.5 to 250 Hz | at most 40 uVrms | 21.66 uVrms | 23.47 uVrms (slow_hot) | met |
+| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.5 Hz | 87.3 Hz (fast_hot_wcs) and 111.5 Hz (slow_hot) | met |
+| cutoff at the crossings (slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C) | 80 to 120 Hz | | 87.3 to 113.3 Hz | met |
+| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.5 Hz (fast_hot_wcs) to 113.4 Hz (slow_hot) | met |
+| cutoff, 20 mismatch samples at ss, 1.32 V, 0 C, passives bcs | 80 to 120 Hz | | 110.3 to 115.8 Hz, every sample solved | met |
+| output noise, 0.5 to 250 Hz | at most 40 uVrms | 20.9 uVrms | 23.5 uVrms (fast_hot) | met |
 | THD at 70 mVrms, 20 Hz | at most 1 % | 0.31 % | 0.48 % (slow_cold) | met |
 | THD at the crossings (fast_hot_wcs at 0 and 70 C) | at most 1 % | | 0.58 % (0 C) | met |
-| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 75.0 dB | 73.4 dB (slow_cold) | met |
-| dynamic range, stretch | at least 70 dB | 75.0 dB | 73.4 dB (slow_cold) | met |
-| model cutoff against the transistors' | at most 5 % | 0.19 % | 1.11 % (slow_hot, fast_hot_wcs) | met |
-| active analog power | at most 350 nW | 259.1 nW | (tt only) | met |
-| power-down VDDA current | at most 10 nA | | 2.46 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
-| wake-up, EN to OUT within 1 mV | at most 10 ms | 5.22 ms | 6.15 ms (slow_cold) | met |
-| wake-up, 8 mismatch samples at slow_cold and fast_hot_wcs | at most 10 ms | | 6.31 ms (slow_cold) | met |
-| wake-up, input 20 mV above and below VCM, slow_cold and fast_hot_wcs | at most 10 ms | | 6.26 ms (slow_cold, 20 mV below) | met |
-| READY minus wake-up, every wake-up run above | at least 0 ms | 3.47 ms | 2.38 ms (slow_cold, mismatch sample) | met |
-| whole macro after wake-up, gain at 20 Hz | -0.5 to 0.5 dB | 0.013 dB | 0.041 dB (slow_cold) | met |
+| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 75.5 dB | 74.2 dB (slow_cold) | met |
+| dynamic range, stretch | at least 70 dB | 75.5 dB | 74.2 dB (slow_cold) | met |
+| dynamic range, aim of the new reference | at least 76 dB | 75.5 dB | 74.2 dB (slow_cold); met at fast_hot and slow_hot | missed, pending |
+| model cutoff against the transistors' | at most 5 % | 0.72 % | 1.75 % (slow_hot) | met |
+| model gain at 20 Hz against the transistors' | at most 0.05 dB | 0.0050 dB | 0.0082 dB (slow_cold) | met |
+| active analog power | at most 350 nW | 274.6 nW | (tt only) | met |
+| power-down VDDA current | at most 10 nA | | 2.53 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
+| supply rejection at 50 Hz, VDDA to OUT | at least 40 dB | 71.4 dB | 45.7 dB (slow_cold) | met |
+| rejection of 10 mV at 50 Hz on VSS, OUT against VSS | at least 40 dB | 75.2 dB | 59.7 dB (fast_hot) | met |
+| REF at RELEASE against its ON state | within 0.1 mV | -0.003 mV | -0.029 mV (slow_cold) | met |
+| REF's offset from the divider by leakage | within 0.2 mV | 0.036 mV | 0.126 mV (slow_hot) | met |
+| VCM's own noise at OUT, 0.5 to 250 Hz | at most 5 uVrms | 6.3 uVrms | 8.3 uVrms (fast_hot); 5.2 uVrms at best (slow_cold) | missed, pending |
+| fixed bias line's share of OUT's noise power | at most 10 % | 33.9 % | 35.8 % (slow_cold); 32.2 % at best (fast_hot) | missed, pending |
+| wake-up, EN to OUT within 1 mV of the ON state's DC solve | at most 10 ms | 4.99 ms | 5.72 ms (slow_cold) | met |
+| wake-up, 8 mismatch samples at slow_cold and fast_hot_wcs | at most 10 ms | | 6.19 ms (slow_cold) | met |
+| wake-up, input 20 mV above and below VCM, slow_cold and fast_hot_wcs | at most 10 ms | | 5.53 ms (slow_cold, 20 mV below) | met |
+| READY minus wake-up, every wake-up run above | at least 0 ms | 4.68 ms | 3.48 ms (slow_cold, mismatch sample) | met |
+| EN low for one clock in SETTLE: lowest pin against VSS | at least -10 mV | | -8.31 mV (slow_cold) | met |
+| EN low for one clock in SETTLE: highest pin against VDDA | at most 10 mV | | -383 mV (slow_cold) | met |
+| EN low for one clock in SETTLE: wake-up from the second edge | at most 10 ms | | 5.08 ms (fast_hot_wcs), READY 4.59 ms after it | met |
+| whole macro after wake-up, gain at 20 Hz | -0.5 to 0.5 dB | 0.012 dB | 0.041 dB (slow_cold) | met |
 | whole macro after wake-up, 20 Hz over 1 kHz | at least 34 dB | 58.8 dB | 50.0 dB (fast_hot_wcs) | met |
-| mid-rail buffer phase margin, normal | at least 45 deg | 79.0 deg | 67.1 deg (slow_hot) | met |
-| mid-rail buffer phase margin, boost while charging | at least 45 deg | 88.2 deg | 85.4 deg (slow_hot) | met |
-| mid-rail buffer phase margin, boost after release | at least 45 deg | 88.1 deg | 85.4 deg (slow_hot) | met |
+| mid-rail buffer phase margin, normal | at least 45 deg | 85.2 deg | 60.7 deg (slow_hot) | met |
+| mid-rail buffer phase margin, boost while charging | at least 45 deg | 84.5 deg | 79.7 deg (fast_hot) | met |
+| mid-rail buffer phase margin, boost after release | at least 45 deg | 84.8 deg | 80.5 deg (fast_hot, slow_hot) | met |
 | precharge buffer phase margin | at least 45 deg | 90.9 deg | 90.6 deg (fast_hot) | met |
-| follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.08 and 1.32 V) | met |
+| follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.32 V) | met |
 | sequencer bench, failed checks (RTL and gate netlist) | 0 | 0 | | met |
 | sequencer outputs unknown after reset (RTL and gate netlist) | 0 | 0 | | met |
 | routing violations after the stock flow | 0 | 0 | | met |
-| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | | 9.39 ns setup (slow), 0.134 ns hold (fast) | met |
-| supply rejection at 50 Hz, stretch | at least 40 dB | 9.80 dB | 9.72 dB (slow_hot) | missed, pending |
-| output offset, one sigma of 20 samples | reported | 0.50 mV | | measured |
+| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | | 9.40 ns setup (slow), 0.127 ns hold (fast) | met |
+| output offset, one sigma of 20 samples | reported | 0.56 mV | | measured |
 
 The three planted faults were each caught in the same run: swapped capacitors by the cutoff
 row, C2's plates on ground by the model's cutoff agreement, and a SETTLE count loaded one
 cycle long by the sequencer bench. The swapped quad gates of scp_transconductor were caught by
-its LVS. `signoff/pending` lists the one open row, the supply-rejection stretch row, with its
-reason. The offset row is the one-sigma spread of V(OUT) minus V(VCM) over the samples. Its mean
-is the output follower's Vsg, by which OUT sits above the core's output by design. The run took
-3757 s of ngspice and command analysis time in all (118 unit tests first), the longest bench
-being wakeup (21 runs, 1889 s), and the whole of `.ci/run` took 10 minutes 16 seconds of wall
-time on 8 cores. `doc/corners.rst` keeps the cutoff's spread budget and the table of
+its LVS. `signoff/pending` lists the three open stretch rows, VCM's noise, the bias line's
+noise share and the 76 dB aim of the dynamic range, each with its reason and its three
+recorded attempts in `doc/failures.rst`, and the leaves and macros not drawn or built yet. The
+supply rejection at slow_cold meets its row but falls 4.3 dB short of the 50 dB it was designed
+for, because the bench's IBIAS sink leaves saturation there (design review, R41). The offset
+row is the one-sigma spread of V(OUT) minus V(VCM) over the samples. Its mean is the output
+follower's Vsg, by which OUT sits above the core's output by design. The run took 2638 s of
+ngspice and command analysis time in all (185 unit tests first), the longest benches being
+wakeup (21 runs, 737 s) and thd (7 runs, 658 s), and the whole of `.ci/run` took 8 minutes 8
+seconds of wall time on 8 cores, of which the first 3.5 minutes shared the machine with
+records outside CI. `doc/corners.rst` keeps the cutoff's spread budget and the table of
 `make crossings`, and `doc/model.rst` the model, its fit and its sweeps.
 
 ## Drawn cells
@@ -110,7 +127,7 @@ below it on its own VSS port, which the bias tree wires to its ground.
 Each cell has a configuration of its own (`signoff/CELL.toml`) with one row on that block
 alone. The transconductance row is set from the cutoff budget: 115 to 142 nS puts the cutoff in
 88 to 108 Hz with the nominal capacitors, so 80 to 120 Hz still holds with them 10 % off either
-way. The figures below are from the same `.ci/run` on commit f1b90b7, on the extracted layout
+way. The figures below are from the same `.ci/run` on commit 3e37a8a, on the extracted layout
 (capacitance only). Both cells end in `SIGNOFF PASS`, and in scp_transconductor the
 swapped-gate fault (`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
 

@@ -177,9 +177,10 @@ Interface rules
   than 3 % per volt keeps this path 60 dB down.
 * The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
   and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
-  ``--at input_offset=-0.1,-0.05,0.05,0.1`` on commit 90ebe62 (drawn cells extracted) the
-  wake-up is 5.51, 5.27, 4.88 and 4.78 ms at fast_hot_wcs, and 6.61 and 5.65 ms at slow_cold
-  for 100 mV below and above VCM. Wider offsets were not run.
+  ``--at input_offset=-0.1,-0.05,0.05,0.1`` (``signoff sim`` on commit 3e37a8a, drawn cells
+  extracted) the wake-up is 5.67, 5.48, 5.15 and 5.14 ms at fast_hot_wcs and 7.17, 6.44, 5.99
+  and 5.02 ms at slow_cold, and READY still follows the settled output by at least 2.50 ms
+  (slow_cold, 100 mV below VCM). Wider offsets were not run.
 * EN may fall and rise again at any time. With EN low for one clock in SETTLE, IBIAS, IN, OUT
   and VCM stay within 8.3 mV below VSS and 383 mV below VDDA, and the wake-up from the second
   edge is at most 5.08 ms (enable_drop rows). The control pins, driven by the kit's
@@ -252,7 +253,7 @@ must add a pole ahead of the ADC.
    -3 dB cutoff against IBIAS at tt (ac bench with ``ibias_scale`` swept, ``make plots``)
 
 The cutoff follows IBIAS: 54.5, 73.7, 100.5, 133.3, 177.7 and 211.4 Hz for 5, 7, 10, 14, 20
-and 25 nA at 27 C (``make plots`` on commit 97a59a6, drawn cells extracted, tt). It grows a
+and 25 nA at 27 C (``make plots`` on commit ec632dc, drawn cells extracted, tt). It grows a
 little slower than the current above 10 nA, as the pairs leave weak inversion. Only 10 nA is
 signed off.
 

@@ -440,15 +440,15 @@ cover.
 Records outside CI
 ------------------
 
-The records below follow up findings R29 to R31 of the design review. They come from make
-targets that a designer runs (``make ibias-tolerance``, ``make supply-drop`` and ``make
-overload``), and ``make check`` runs none of them. Every figure here was made by those targets
-on commit 3c77a1f at the five corners, with scp_transconductor and bias_mirror from their
-extracted layout (capacitance only) and every other block from its schematic, as the sign-off
-configuration simulates them. Each target prints its table in the form given here through
-``tools/record_tables.py``, and fails when a run printed no figure. The mid-rail buffer and its
-reference are being redesigned, so these are records of the present circuit and will be re-made
-on the new one.
+The records below follow up findings R29 to R32 of the design review. They come from make
+targets that a designer runs (``make ibias-tolerance``, ``make supply-drop``, ``make overload``
+and ``make wakeup-long``), and ``make check`` runs none of them. Every figure here was made by
+those targets on the filtered reference, at the commit that each table names, with
+scp_transconductor and bias_mirror from their extracted layout (capacitance only) and every
+other block from its schematic, as the sign-off configuration simulates them. Those commits
+differ from the one that the characteristics name in documents, tools, the Verilog-A model and
+the logic bench's model of the macro, not in any circuit or ngspice deck. Each target prints its table in the form given here through
+``tools/record_tables.py``, and fails when a run printed no figure.
 
 IBIAS tolerance
 ~~~~~~~~~~~~~~~
@@ -460,7 +460,7 @@ not report the off-nominal points as misses. The table gives the -3 dB cutoff in
 column is the range of IBIAS over which the cutoff holds 80 to 120 Hz at that corner,
 interpolated linearly between the swept points.
 
-.. Printed by tools/record_tables.py from ``make ibias-tolerance`` on commit 3c77a1f
+.. Printed by tools/record_tables.py from ``make ibias-tolerance`` on commit 64eb822
    at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
@@ -491,7 +491,7 @@ interpolated linearly between the swept points.
    * - fast_hot
      - 88.7
      - 98.3
-     - 107.7
+     - 107.6
      - 116.8
      - 125.8
      - 0.8 or less to 1.136
@@ -518,12 +518,12 @@ which is -9.7 % to +9.1 %. fast_hot_wcs sets the low end and slow_hot the high e
 The sign-off's cutoff rows also hold slow_hot and fast_hot_wcs at both ends of supply and
 temperature. The ac bench of the records configuration runs those crossings at every corner
 (``signoff sim records/records.toml ac --corner tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
---samples 0 --at ibias_scale=0.8,0.9,1,1.1,1.2`` on commit 3c77a1f, drawn cells extracted).
-There slow_hot at 0 C and 1.32 V brings the high end down to 1.070, so over the crossings the
-tolerance is -9.7 % to +7.0 %, and the chip's reference must keep IBIAS within that band of its
-PTAT line over the whole supply and temperature range. One of those 125 runs, slow_hot at
-1.2 x IBIAS, 0 C and 1.08 V, failed its operating point ("timestep too small") and gave no
-cutoff. The bound at that point lies between 1.0 and 1.1 x IBIAS and does not rest on it.
+--samples 0 --at ibias_scale=0.8,0.9,1,1.1,1.2`` on commit 3e37a8a, drawn cells extracted, the
+bounds interpolated as in the table). There slow_hot at 0 C and 1.32 V brings the high end down
+to 1.070 and fast_hot_wcs at 70 C and 1.08 V holds the low end at 0.903, so over the crossings
+the tolerance is -9.7 % to +7.0 %, and the chip's reference must keep IBIAS within that band of
+its PTAT line over the whole supply and temperature range. All 125 runs solved and gave a
+cutoff.
 
 VDDA dropped in ON
 ~~~~~~~~~~~~~~~~~~
@@ -596,7 +596,7 @@ operating point gives the settled OUT. At 1 ms the input steps 300 mV above or b
 10 us, is held there for 50 ms and returns in 10 us. The recovery is timed from the middle of
 the input's return, and the record runs on for 60 ms after it.
 
-.. Printed by tools/record_tables.py from ``make overload`` on commit 3c77a1f
+.. Printed by tools/record_tables.py from ``make overload`` on commit a31e7b0
    at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
@@ -610,52 +610,52 @@ the input's return, and the record runs on for 60 ms after it.
      - Input's return to OUT within 1 mV (ms)
    * - tt
      - -300
-     - 0.6672
-     - -299.0
+     - 0.6681
+     - -299.1
      - 15.75
    * - tt
      - +300
-     - 0.6672
+     - 0.6681
      - +306.0
      - 16.05
    * - slow_cold
      - -300
-     - 0.6936
-     - -291.2
+     - 0.6949
+     - -291.7
      - 18.04
    * - slow_cold
      - +300
-     - 0.6936
-     - +307.8
+     - 0.6949
+     - +307.9
      - 18.42
    * - fast_hot
      - -300
-     - 0.6246
-     - -301.2
+     - 0.6227
+     - -301.0
      - 13.58
    * - fast_hot
      - +300
-     - 0.6246
+     - 0.6227
      - +306.5
-     - 14.26
+     - 14.27
    * - slow_hot
      - -300
-     - 0.6363
-     - -281.4
+     - 0.6364
+     - -281.5
      - 13.22
    * - slow_hot
      - +300
-     - 0.6363
+     - 0.6364
      - +307.6
      - 13.54
    * - fast_hot_wcs
      - -300
-     - 0.5451
-     - -282.9
-     - 16.32
+     - 0.5441
+     - -282.5
+     - 16.31
    * - fast_hot_wcs
      - +300
-     - 0.5451
+     - 0.5441
      - +306.2
      - 17.56
 

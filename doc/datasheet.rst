@@ -588,6 +588,46 @@ by 24 mV about 1.2 ms after the return. READY stays high all the while, so sampl
 0.3 Hz and may take far longer to recover. Where OUT is still outside 1 mV at the end of the
 2 s record, the table gives its error there.
 
+Wake-up over 2 s
+~~~~~~~~~~~~~~~~
+
+REF's filter holds any error of REF at RELEASE for seconds, and OUT follows it, so the wake-up
+rows judge OUT against a DC solve of the ON state rather than the record's end. The
+wakeup_long bench runs the wakeup bench's circuit with its record carried on to 2 s after EN,
+in steps of at most 14 us, at slow_cold, where REF charges slowest, and at fast_hot, where it
+leaks most. The last exit is the last time OUT leaves 1 mV of the ON state's value over the
+whole record, so a margin above zero means that OUT stayed within 1 mV from READY to 2 s.
+
+.. Printed by tools/record_tables.py from ``make wakeup-long``, slow_cold on commit 8a5cac2
+   and fast_hot on commit 630b0af (the first fast_hot run timed out),
+   drawn cells extracted (capacitance only) and other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OUT's last exit from 1 mV, from EN (ms)
+     - READY from EN (ms)
+     - READY's margin (ms)
+     - OUT's error at 2 s (mV)
+     - REF at RELEASE against ON (mV)
+   * - slow_cold
+     - 5.68
+     - 9.68
+     - +4.00
+     - -0.320
+     - -0.029
+   * - fast_hot
+     - 4.82
+     - 9.68
+     - +4.86
+     - +0.028
+     - -0.005
+
+At both corners OUT stays within 1 mV of its ON state from READY to the end of the 2 s record,
+and its error at 2 s is at most 0.32 mV. A run takes about 25 minutes of analysis (1487 s at
+slow_cold).
+
 Input overload
 ~~~~~~~~~~~~~~
 

@@ -41,12 +41,18 @@ def run_folder(runs, bench, corner, parameter=None, value=None):
 
 
 def run_figures(folder, names):
-    """{name: value} of the named figures that one run's deck and post script printed; optional names end in '?'."""
+    """{name: value} of the named figures that one run's deck and post script printed, or that a command bench
+    printed into command.log; optional names end in '?'."""
     log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise TableError(f"{log}: no such file")
+    command = Path(folder) / "command.log"
+    if log.is_file():
+        logs = sorted(Path(folder).glob("*.log"))
+    elif command.is_file():
+        logs = [command]
+    else:
+        raise TableError(f"{log}: no such file, and no {command.name} of a command bench")
     try:
-        found = printed_figures("".join(path.read_text(errors="replace") for path in sorted(Path(folder).glob("*.log"))))
+        found = printed_figures("".join(path.read_text(errors="replace") for path in logs))
     except OSError as error:
         raise TableError(f"{folder}: {error.strerror}") from None
     figures = {}

@@ -22,6 +22,15 @@ def write_run(runs, bench, folder, text, post=None):
         (path / "post.log").write_text(post)
 
 
+def write_command_run(runs, bench, folder, text, others=None):
+    """One run of a command bench: its command.log, and the logs of the ngspice runs that it made."""
+    path = Path(runs) / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "command.log").write_text(text)
+    for name, other in (others or {}).items():
+        (path / name).write_text(other)
+
+
 def ac_log(cutoff):
     """The lines that the ac deck prints, with ngspice's own around them."""
     return (f"Circuit: * ac: cutoff of the whole macro in the ON state\n"
@@ -134,6 +143,15 @@ class TablesTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("no figure settled_v", lines[0])
 
+    def test_command_run_without_its_log_fails(self):
+        folder = Path(self.runs) / "spec" / "wakeup_long" / "slow_cold"
+        folder.mkdir(parents=True)
+        (folder / "record.log").write_text("wakeup_ms = 5.7\n")
+        status, lines = run_main(record_tables.main, ["wakeup-long", "--runs", self.runs, "--corners", "slow_cold",
+                                                      "--commit", "abc1234"])
+        self.assertEqual(status, 1)
+        self.assertIn("no command.log of a command bench", lines[0])
+
     def test_run_without_its_log_fails(self):
         folder = Path(self.runs) / "spec" / "supply_drop" / "tt"
         folder.mkdir(parents=True)
@@ -156,9 +174,11 @@ class TablesTest(unittest.TestCase):
         self.assertEqual(lines.count("     - 16.05"), 2)
 
     def test_wakeup_long_row(self):
-        write_run(self.runs, "wakeup_long", "slow_cold", DECK_LOG, "wakeup_ms = 5.7213\nready_ms = 9.6604\n"
-                  "ready_margin_ms = 3.9391\nwakeup_ms_target_v = 0.667\nwakeup_ms_end_v = 0.6671\n"
-                  "wakeup_ms_end_error_mv = 0.0412\nref_release_error_mv = -0.029\n")
+        # the figures of a command bench are those of its command.log alone
+        write_command_run(self.runs, "wakeup_long", "slow_cold", "wakeup_ms = 5.7213\nready_ms = 9.6604\n"
+                          "ready_margin_ms = 3.9391\nwakeup_ms_target_v = 0.667\nwakeup_ms_end_v = 0.6671\n"
+                          "wakeup_ms_end_error_mv = 0.0412\nref_release_error_mv = -0.029\n",
+                          {"record.log": "ready_margin_ms = -1\nTotal analysis time (seconds) = 1487.1\n"})
         status, lines = run_main(record_tables.main, ["wakeup-long", "--runs", self.runs, "--corners", "slow_cold",
                                                       "--commit", "abc1234"])
         self.assertEqual(status, 0, lines)
@@ -166,8 +186,8 @@ class TablesTest(unittest.TestCase):
         self.assertIn("     - +0.041", lines)
 
     def test_wakeup_long_without_ready_fails(self):
-        write_run(self.runs, "wakeup_long", "fast_hot", DECK_LOG, "wakeup_ms = 3.1\nwakeup_ms_end_error_mv = 0.01\n"
-                  "ref_release_error_mv = 0.02\n")
+        write_command_run(self.runs, "wakeup_long", "fast_hot", "wakeup_ms = 3.1\nwakeup_ms_end_error_mv = 0.01\n"
+                          "ref_release_error_mv = 0.02\n")
         status, lines = run_main(record_tables.main, ["wakeup-long", "--runs", self.runs, "--corners", "fast_hot",
                                                       "--commit", "abc1234"])
         self.assertEqual(status, 1)

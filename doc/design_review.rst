@@ -318,7 +318,9 @@ Review of the plan beyond the specification
        its leakage offset.
      - The own rows ref_release (wake-up bench, REF at RELEASE against DIV in the ON state's
        DC solve) and ref_leakage_offset (reference bench), at every corner. The wake-up rows
-       take OUT's target from a DC solve of the ON state.
+       take OUT's target from a DC solve of the ON state. Outside CI, ``make wakeup-long``
+       carries the wake-up on to 2 s at slow_cold and fast_hot: OUT stays within 1 mV of the
+       ON state from READY to 2 s, 0.32 mV off at most at the end (datasheet).
    * - R33
      - A level referred to VSS spreads twice the window.
      - serious

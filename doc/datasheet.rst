@@ -163,8 +163,9 @@ Interface rules
 ---------------
 
 * EN must be low whenever VDDA is off. The sequencer runs on VDDD and cannot see VDDA, so a
-  supply that returns with EN high finds the core without its precharge, and the output then
-  needs more than 10 ms to settle.
+  supply that returns with EN high finds the core without its precharge while READY stays
+  high. After a drop of 1 ms OUT needs up to 8.1 ms (slow_cold) to come back within 1 mV
+  (Records outside CI); longer drops were not run.
 * The output is valid once READY is high. READY comes at least 3.48 ms after the output has
   settled within 1 mV in every wake-up run of the sign-off (table below), and the 2 s records
   of the wake-up keep OUT within 1 mV of the ON state's DC solve after READY (Records outside
@@ -529,14 +530,15 @@ VDDA dropped in ON
 ~~~~~~~~~~~~~~~~~~
 
 The supply_drop bench wakes the macro with the co-simulated sequencer as the wakeup bench does
-(EN at 1 ms, READY at 9.7 ms). At 14 ms VDDA falls to 0 in 10 us, stays there for 1 ms and
-returns in 10 us, while VDDD stays up and the sequencer stays in ON. The settled value is OUT's
-mean over the 1 ms before the drop, which lies within 0.1 mV of the DC solve of the ON state at
-every corner (overload table below). The recovery is timed from the middle of VDDA's rising
-edge, and the record runs on for 1985 ms after it. READY stays high throughout, because the
-sequencer cannot see VDDA (the post script fails otherwise).
+(EN at 1 ms, READY at 10.7 ms), in steps of at most 14 us. At 14 ms VDDA falls to 0 in
+10 us, stays there for 1 ms and returns in 10 us, while VDDD stays up and the sequencer stays
+in ON. The settled value is OUT's mean over the 1 ms before the drop, which lies within 0.3 mV
+of the DC solve of the ON state at every corner (overload table below). The recovery is timed
+from the middle of VDDA's rising edge, and the record runs on for 1985 ms after it. READY
+stays high throughout, because the sequencer cannot see VDDA (the post script fails
+otherwise).
 
-.. Printed by tools/record_tables.py from ``make supply-drop`` on commit 3c77a1f
+.. Printed by tools/record_tables.py from ``make supply-drop`` on commit a31e7b0
    at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
@@ -550,43 +552,43 @@ sequencer cannot see VDDA (the post script fails otherwise).
      - VDDA's return to OUT within 1 mV (ms)
      - Error at the record's end (mV)
    * - tt
-     - 0.6673
-     - 0.033
-     - -548.5
-     - 3.43
-     - -0.034
+     - 0.6678
+     - 0.022
+     - -532.0
+     - 3.29
+     - -0.011
    * - slow_cold
-     - 0.6937
-     - 0.036
-     - -522.8
-     - 9.34
-     - -0.091
+     - 0.6946
+     - 0.008
+     - -517.1
+     - 8.05
+     - -0.046
    * - fast_hot
-     - 0.6246
-     - 0.017
-     - -574.7
-     - 8.01
-     - +0.019
+     - 0.6227
+     - 0.029
+     - -563.8
+     - 7.51
+     - -0.008
    * - slow_hot
-     - 0.6364
-     - 0.027
-     - -527.7
-     - 3.91
-     - -0.020
+     - 0.6365
+     - 0.012
+     - -518.5
+     - 4.09
+     - -0.028
    * - fast_hot_wcs
-     - 0.5452
-     - 0.082
-     - -501.1
-     - 4.93
-     - -0.089
+     - 0.5441
+     - 0.096
+     - -489.3
+     - 4.98
+     - -0.079
 
-While VDDA is off, OUT falls to between 0.04 and 0.17 V. It is back within 1 mV 3.4 ms after
-VDDA returns at tt and 9.3 ms after at slow_cold, the slowest corner, where it first overshoots
-by 24 mV about 1.2 ms after the return. READY stays high all the while, so samples taken within
-10 ms of the supply's return can be off by more than 1 mV with nothing to mark them. Only a
-1 ms drop was run. The redesigned reference will hold its level on a capacitor filtered below
-0.3 Hz and may take far longer to recover. Where OUT is still outside 1 mV at the end of the
-2 s record, the table gives its error there.
+While VDDA is off, OUT falls to between 0.06 and 0.25 V. It is back within 1 mV 3.3 ms after
+VDDA returns at tt and 8.1 ms after at slow_cold, the slowest corner, where it first overshoots
+by 12.9 mV about 0.8 ms after the return (read from the records). The filtered reference
+leaves no slow tail that the record shows: at the end of the 2 s record OUT is within 0.08 mV
+of its level before the drop at every corner (REF itself was not recorded). READY stays high all
+the while, so samples taken within 9 ms of the supply's return can be off by more than 1 mV
+with nothing to mark them. Only a 1 ms drop was run.
 
 Wake-up over 2 s
 ~~~~~~~~~~~~~~~~

@@ -627,8 +627,11 @@ whole record, so a margin above zero means that OUT stayed within 1 mV from READ
      - -0.005
 
 At both corners OUT stays within 1 mV of its ON state from READY to the end of the 2 s record,
-and its error at 2 s is at most 0.32 mV. A run takes about 25 minutes of analysis (1487 s at
-slow_cold).
+and its error at 2 s is at most 0.32 mV. The wakeup bench's 12 ms record ends 0.29 mV below
+the DC solve at slow_cold and 0.10 mV above it at fast_hot (.ci/run on commit 3e37a8a), so
+between 12 ms and 2 s OUT moves by less than 0.1 mV. The offset of about 0.3 mV between the
+settled transient and the DC solve at slow_cold lies within the 1 mV band, and its cause was
+not traced. A run takes about 25 minutes of analysis (1487 s at slow_cold).
 
 Input overload
 ~~~~~~~~~~~~~~

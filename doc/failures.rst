@@ -523,3 +523,14 @@ Supply rejection at slow_cold short of its aim
   bench's cascoded NMOS sink leaves saturation and IBIAS follows the supply (design review,
   R41). With an ideal sink in its place the rejection is 72.8 dB. Fix: open, with the
   reference's own block in the next step; the 40 dB row is met.
+
+Model of VCM's noise after the filtered reference
+  With REF filtered below 0.1 Hz the model bench failed at every corner: VCM's noise spectrum
+  departed from white plus flicker by 89% in power (.ci/run on commit 11ab1b2), since REF's
+  filter turns the divider's noise into 1/f^2 across the band (6.9 uV/rtHz at 0.5 Hz against
+  0.31 uV/rtHz at 250 Hz at tt). The dynamic range, model agreement and model gain rows gave no
+  value, and the planted fault on C2's plates could catch nothing. Fix: the model carries a
+  third term of VCM's noise, flicker_noise with exponent 2, and the fit takes white, flicker and
+  1/f^2 terms, leaving out any that it weights below zero. The fit is within 4.3% of the
+  spectrum at tt, and the model's output noise is 3 to 4% under the transistors' (model bench
+  on commit 9172f9d).

@@ -270,8 +270,10 @@ A Verilog-A model of the filter, four tanh transconductors with C1, C2 and the o
 stands in for the transistors where a run would be too long. The model bench fits its
 parameters at each corner from block runs of the transistor cells (drawn cells extracted), and
 its cutoff stays within the table's figure of the transistors' at the same corner. The dynamic
-range in the table is the model's output at 1 % THD over its output noise. The model's own
-document gives the equations, the fit and every fitted parameter.
+range in the table is the model's output at 1 % THD over its output noise. The model's output
+noise is 4 to 6 % under the transistors' at every corner (model bench against the noise bench,
+same run), so its dynamic range reads up to 0.5 dB high. The model's own document gives the
+equations, the fit and every fitted parameter.
 
 .. figure:: plots/thd_amplitude.png
 

@@ -532,5 +532,5 @@ Model of VCM's noise after the filtered reference
   value, and the planted fault on C2's plates could catch nothing. Fix: the model carries a
   third term of VCM's noise, flicker_noise with exponent 2, and the fit takes white, flicker and
   1/f^2 terms, leaving out any that it weights below zero. The fit is within 4.3% of the
-  spectrum at tt, and the model's output noise is 3 to 4% under the transistors' (model bench
-  on commit 9172f9d).
+  spectrum at tt, and the model's output noise is 4 to 6% under the transistors' over the
+  corners (model bench on commit 3e37a8a against the noise bench of .ci/run on that commit).

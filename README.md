@@ -102,7 +102,8 @@ ngspice and command analysis time in all (185 unit tests first), the longest ben
 wakeup (21 runs, 737 s) and thd (7 runs, 658 s), and the whole of `.ci/run` took 8 minutes 8
 seconds of wall time on 8 cores, of which the first 3.5 minutes shared the machine with
 records outside CI. A second run on a clean clone of commit c8f36ea, which changes documents,
-records and their tools but no circuit, bench or row, printed the same table at every corner
+the records' configuration, their table tool and its tests but no circuit, bench or row,
+printed the same table at every corner
 (tools/datasheet_tables.py on both runs), passed 186 unit tests and took 2608 s of analysis
 and 8 minutes 18 seconds of wall time on an otherwise idle machine. `doc/corners.rst` keeps
 the cutoff's spread budget and the table of

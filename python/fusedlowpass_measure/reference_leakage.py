@@ -6,12 +6,11 @@ current, so this run drops it from a copy of the netlist, holds REF at DIV with 
 source, and reads the current that the source supplies and the pseudo-resistor's conductance.
 """
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from .ngspice import environment, simulate
 from .record import MeasureError, Parser, printed_figures, run
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,8 +40,6 @@ rusage time
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal)\b(?!\s*=)|error:)|interrupted due to error|"
-                   r"Timestep too small|no such vector", re.M)
 
 
 def without_ref_capacitor(text):
@@ -66,13 +63,6 @@ def without_ref_capacitor(text):
     return "\n".join(kept) + "\n", removed
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
 def measure(argv):
     parser = Parser(prog="fusedlowpass_measure.reference_leakage", description=__doc__)
     parser.parse_args(argv)
@@ -88,21 +78,14 @@ def measure(argv):
         raise MeasureError(f"{netlist} holds {removed} cap_cmim on REF in {CELL}, not one")
     (folder / "cells_without_ref_capacitor.spice").write_text(copy)
 
-    deck = folder / "reference_leakage.sp"
-    log = folder / "reference_leakage.log"
-    deck.write_text(DECK.format(header=header, netlist=folder / "cells_without_ref_capacitor.spice", root=ROOT,
-                                device=f"{PSEUDO_RESISTOR}.nsg13_hv_nmos"))
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    found = ERROR.search(output)
-    if found or done.returncode != 0:
-        raise MeasureError(f"ngspice failed on {deck} (see {log})")
+    output = simulate(folder, "reference_leakage",
+                      DECK.format(header=header, netlist=folder / "cells_without_ref_capacitor.spice", root=ROOT,
+                                  device=f"{PSEUDO_RESISTOR}.nsg13_hv_nmos"))
     values = printed_figures(output)
     names = ("ref_leakage_fa", "pseudo_resistor_ps", "ref_leakage_offset_mv", "vcm_v")
     missing = [name for name in names if name not in values]
     if missing:
-        raise MeasureError(f"{log} prints no {', '.join(missing)}")
+        raise MeasureError(f"{folder / 'reference_leakage.log'} prints no {', '.join(missing)}")
     if values["pseudo_resistor_ps"] <= 0:
         raise MeasureError(f"the pseudo-resistor's conductance is {values['pseudo_resistor_ps']} pS")
     return [(name, values[name]) for name in names]

@@ -3,28 +3,19 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from .ngspice import environment, simulate
 from .record import MeasureError, Parser, printed_figures, run
 
 ROOT = Path(__file__).resolve().parents[2]
 COSIM = ROOT / "build" / "rtl" / "wake_sequencer_cosim.vvp"
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|Unable to open|no such vector|failed!|mismatched XSPICE", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.M | re.I)
 HOLD = re.compile(r"^(RHOLD\w+)\s", re.M | re.I)
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.M | re.S | re.I)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
 
 
 def netlist(deck, header, cells, cosim):
@@ -65,23 +56,6 @@ def on_state_control(circuit, probes, target):
     names = " ".join(name for name, _ in probes)
     lines += [f"print {names}", f"print {names} > {target}", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def simulate(folder, name, text):
-    """Run one deck in folder with ngspice; its log, or an error if the run failed."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    found = ERROR.search(output)
-    if found:
-        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())].strip()
-        raise MeasureError(f"{name}: ngspice: {line[:160]} (see {log})")
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {done.returncode} (see {log})")
-    return output
 
 
 def probe_argument(text):

@@ -1,14 +1,13 @@
 """Model bench: block runs at the corner, the fit, and the fitted model against the transistor macro."""
 
 import math
-import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from fusedlowpass_measure import thd
+from fusedlowpass_measure import ngspice, thd
 from fusedlowpass_measure.dynamic_range import amplitude_at_thd, dynamic_range_db
 from fusedlowpass_measure.record import MeasureError, Parser, Record, run
 
@@ -43,8 +42,6 @@ SWEEP_STEP = 0.005
 PORT_SPAN = 0.05
 PORT_STEP = 0.01
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|Unable to open|no such vector|failed!", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 MACRO_AC = """\
@@ -223,18 +220,7 @@ PLATE = re.compile(r"^(XC([AB])\w*)\s+\S+\s+\S+\s+(cap_cmim\s.*)$", re.I | re.M)
 
 def simulate(folder, name, text):
     """Run one deck in folder with ngspice; its printed values, or an error if the run failed."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    found = ERROR.search(output)
-    if found:
-        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())].strip()
-        raise MeasureError(f"{name}: ngspice: {line[:160]} (see {log})")
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {done.returncode} (see {log})")
+    output = ngspice.simulate(folder, name, text)
     return {match[1]: float(match[2]) for match in VALUE.finditer(output) if _number(match[2])}
 
 
@@ -294,21 +280,14 @@ def compile_model(folder):
         raise MeasureError(f"openvaf failed on {SOURCE}: {(done.stderr or done.stdout).strip()[:200]}")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
 def measure(argv):
     parser = Parser(prog="fusedlowpass_model.bench", description=__doc__)
     parser.parse_args(argv)
     amplitudes = AMPLITUDES_MV
 
-    folder = Path(environment("SIGNOFF_DIR"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    corner, temp = environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP"))
+    folder = Path(ngspice.environment("SIGNOFF_DIR"))
+    header, netlist = ngspice.environment("SIGNOFF_HEADER"), ngspice.environment("SIGNOFF_NETLIST")
+    corner, temp = ngspice.environment("SIGNOFF_CORNER"), float(ngspice.environment("SIGNOFF_TEMP"))
     common = {"header": header, "netlist": netlist, "root": ROOT}
 
     # transistor macro: cutoff and the core's levels

@@ -1,5 +1,6 @@
 """Parameters of the behavioural model, fitted from the block runs of one corner."""
 
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -139,55 +140,56 @@ def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH, drift=False):
     if not (numpy.all(numpy.isfinite(power)) and numpy.all(density[band] > 0)):
         raise MeasureError("the noise spectrum holds a value that is not positive or not finite")
 
+    exponents = (0, 1, 2) if drift else (0, 1)
+    weights, worst = fit_powers(f, power, exponents)
+    if not weights[0] > 0:
+        raise MeasureError("the noise spectrum gives no positive white level")
+    if worst > NOISE_MISFIT:
+        shape = "white, flicker and 1/f^2" if drift else "white plus flicker"
+        raise MeasureError(f"the noise spectrum departs from {shape} by {100 * worst:.2g}% in power")
+    white = weights[0]
     if drift:
-        return fit_noise_with_drift(f, power)
-
-    # Least squares on the relative error, which is linear in white and white x corner.
-    rows = numpy.column_stack([1 / power, 1 / (f * power)])
-    (white, flicker), *_ = numpy.linalg.lstsq(rows, numpy.ones_like(f), rcond=None)
-    if flicker < 0:
-        white = float(len(f) / numpy.sum(1 / power))
-        flicker = 0.0
-    if not white > 0:
-        raise MeasureError("the noise spectrum gives no positive white level")
-    worst = float(numpy.max(numpy.abs((white + flicker / f) / power - 1)))
-    if worst > NOISE_MISFIT:
-        raise MeasureError(f"the noise spectrum departs from white plus flicker by {100 * worst:.2g}% in power")
-    return float(white), float(flicker / white)
+        return white, weights[1] / white, math.sqrt(weights[2] / white)
+    return white, weights[1] / white
 
 
-def fit_noise_with_drift(f, power):
-    """(white, corner, drift) over the band's points: least squares on the relative error, with every term
-    that the full fit gives a negative weight left out."""
-    terms = [1 / power, 1 / (f * power), 1 / (f * f * power)]
-    best = None
-    for kept in ((0, 1, 2), (0, 1), (0, 2), (0,)):
-        rows = numpy.column_stack([terms[index] for index in kept])
-        solution, *_ = numpy.linalg.lstsq(rows, numpy.ones_like(f), rcond=None)
-        if numpy.any(solution < 0):
-            continue
-        weights = [0.0, 0.0, 0.0]
-        for index, value in zip(kept, solution):
-            weights[index] = float(value)
-        worst = float(numpy.max(numpy.abs((weights[0] + weights[1] / f + weights[2] / f ** 2) / power - 1)))
-        if best is None or worst < best[0]:
-            best = (worst, weights)
-    if best is None or not best[1][0] > 0:
-        raise MeasureError("the noise spectrum gives no positive white level")
-    worst, (white, flicker, drift) = best
-    if worst > NOISE_MISFIT:
-        raise MeasureError(f"the noise spectrum departs from white, flicker and 1/f^2 by {100 * worst:.2g}% in power")
-    return white, flicker / white, math.sqrt(drift / white)
+def fit_powers(f, power, exponents):
+    """({k: weight of f^-k}, worst relative error): least squares on the relative error, which is linear in
+    the weights. The white term (k = 0) is always kept; when a weight comes out negative, the largest set of
+    terms whose weights are all positive is taken, the one that fits best among sets of the same size."""
+    others = [k for k in exponents if k != 0]
+    for size in range(len(others), -1, -1):
+        fits = []
+        for kept in itertools.combinations(others, size):
+            kept = (0, *kept)
+            rows = numpy.column_stack([1 / (f ** k * power) for k in kept])
+            solution, *_ = numpy.linalg.lstsq(rows, numpy.ones_like(f), rcond=None)
+            if numpy.any(solution < 0):
+                continue
+            weights = {k: 0.0 for k in exponents}
+            weights.update({k: float(value) for k, value in zip(kept, solution)})
+            model = sum(weight / f ** k for k, weight in weights.items())
+            fits.append((float(numpy.max(numpy.abs(model / power - 1))), weights))
+        if fits:
+            worst, weights = min(fits, key=lambda fit: fit[0])
+            return weights, worst
+    return {k: 0.0 for k in exponents}, math.inf
+
+
+def sweep_about(voltage, values, reference, what):
+    """A voltage sweep and its values as arrays, once they hold at least 5 points and span the reference."""
+    voltage = numpy.asarray(voltage, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if voltage.size < 5 or voltage.shape != values.shape:
+        raise MeasureError(f"{what} needs at least 5 points, not {voltage.size}")
+    if not (voltage.min() < reference < voltage.max()):
+        raise MeasureError(f"the sweep from {voltage.min():g} V to {voltage.max():g} V does not hold {reference:g} V")
+    return voltage, values
 
 
 def fit_line(drive, output, reference):
     """(gain, offset): the straight line through the sweep, and its output minus its input at reference."""
-    drive = numpy.asarray(drive, dtype=float)
-    output = numpy.asarray(output, dtype=float)
-    if drive.size < 5 or drive.shape != output.shape:
-        raise MeasureError(f"a line fit needs at least 5 points, not {drive.size}")
-    if not (drive.min() < reference < drive.max()):
-        raise MeasureError(f"the sweep from {drive.min():g} V to {drive.max():g} V does not hold {reference:g} V")
+    drive, output = sweep_about(drive, output, reference, "a line fit")
     gain, intercept = numpy.polyfit(drive, output, 1)
     swing = float(numpy.ptp(output))
     if not gain > 0 or swing <= 0:
@@ -200,12 +202,7 @@ def fit_line(drive, output, reference):
 
 def fit_conductance(voltage, current, reference):
     """The conductance G of the port, whose current falls as G (voltage - reference) along a straight line."""
-    voltage = numpy.asarray(voltage, dtype=float)
-    current = numpy.asarray(current, dtype=float)
-    if voltage.size < 5 or voltage.shape != current.shape:
-        raise MeasureError(f"a conductance fit needs at least 5 points, not {voltage.size}")
-    if not (voltage.min() < reference < voltage.max()):
-        raise MeasureError(f"the sweep from {voltage.min():g} V to {voltage.max():g} V does not hold {reference:g} V")
+    voltage, current = sweep_about(voltage, current, reference, "a conductance fit")
     slope, intercept = numpy.polyfit(voltage, current, 1)
     if not slope < 0:
         raise MeasureError("the port's current does not fall as its voltage rises, so it has no output conductance")

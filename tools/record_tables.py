@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet_tables  # noqa: E402
 from fusedlowpass_measure.record import printed_figures  # noqa: E402
 
 VIEW = "drawn cells extracted (capacitance only) and other blocks from their schematics"
@@ -101,11 +103,8 @@ def bound_text(bound, side):
 
 
 def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines)
+    """The datasheet's list-table, as tools/datasheet_tables.py writes it, without its last line's end."""
+    return datasheet_tables.table(header, rows).rstrip("\n")
 
 
 def ibias_table(runs, corners, scales, commit):

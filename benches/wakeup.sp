@@ -7,8 +7,14 @@
 
 * READY rises at cycle 349 (10.67 ms). The clock stops at cycle 362 (11.05 ms) and the record at
 * 12 ms, since OUT's target comes from a DC solve of the ON state (fusedlowpass_measure.sequenced)
-* and not from the record's end.
+* and not from the record's end. The 2 s record outside CI sets record_stop to 2.001 s and, to
+* keep the run short, record_step to 14 us, still under half a clock period, so that the bridge
+* sees every edge (common/sequencer.inc).
 .param clock_cycles=362
+.param record_stop=12m
+.param record_step=7u
+.csparam record_stop={record_stop}
+.csparam record_step={record_step}
 
 VDDA VDDA 0 {vdd}
 .include common/ibias.inc
@@ -28,7 +34,7 @@ RHOLDBOOST BOOST 0 1e12
 
 .control
 save out en ready release xdut.xbuf.ref
-tran 1u 12m 0 7u
+tran 1u $&record_stop 0 $&record_step
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat out en ready release xdut.xbuf.ref

@@ -597,9 +597,11 @@ Wake-up over 2 s
 
 REF's filter holds any error of REF at RELEASE for seconds, and OUT follows it, so the wake-up
 rows judge OUT against a DC solve of the ON state rather than the record's end. The
-wakeup_long bench runs the wakeup bench's circuit with its record carried on to 2 s after EN,
-in steps of at most 14 us, at slow_cold, where REF charges slowest, and at fast_hot, where it
-leaks most. The last exit is the last time OUT leaves 1 mV of the ON state's value over the
+wakeup_long bench runs the wakeup bench's deck with its record carried on to 2 s after EN
+(record_stop at 2.001 s), in steps of at most 14 us (record_step), at slow_cold, where REF
+charges slowest, and at fast_hot, where it leaks most. The table's runs were made with a copy
+of that deck that differed only in those two settings, which the deck now takes as
+parameters. The last exit is the last time OUT leaves 1 mV of the ON state's value over the
 whole record, so a margin above zero means that OUT stayed within 1 mV from READY to 2 s.
 
 .. Printed by tools/record_tables.py from ``make wakeup-long``, slow_cold on commit 8a5cac2

@@ -18,9 +18,10 @@ HOLD = re.compile(r"^(RHOLD\w+)\s", re.M | re.I)
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.M | re.S | re.I)
 
 
-def netlist(deck, header, cells, cosim):
+def netlist(deck, header, cells, cosim, parameters=()):
     """The deck's circuit without its control section: header and cells first, the bench's own
-    includes in line, and each parameter that the run sets put last, where it overrides the deck."""
+    includes in line, and each parameter that the run sets put last, where it overrides the deck,
+    then the bench's own (NAME, VALUE) parameters."""
     try:
         text = deck.read_text()
     except OSError as error:
@@ -42,8 +43,13 @@ def netlist(deck, header, cells, cosim):
     if "$ROOT" in circuit:
         raise MeasureError(f"{deck}: $ROOT is left in the circuit")
     title, _, body = circuit.partition("\n")
+    declared = dict.fromkeys(PARAMETER.findall(body))
     overrides = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}"
-                 for name in dict.fromkeys(PARAMETER.findall(body)) if f"SIGNOFF_{name.upper()}" in os.environ]
+                 for name in declared if f"SIGNOFF_{name.upper()}" in os.environ]
+    for name, value in parameters:
+        if name not in declared:
+            raise MeasureError(f"{deck}: --param {name} names no parameter of the deck")
+        overrides.append(f".param {name}={value}")
     return "\n".join([title, f".include {header}", f".include {cells}", body.rstrip(), *overrides, ""])
 
 
@@ -56,6 +62,13 @@ def on_state_control(circuit, probes, target):
     names = " ".join(name for name, _ in probes)
     lines += [f"print {names}", f"print {names} > {target}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def parameter_argument(text):
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or not value or any(c.isspace() for c in value):
+        raise MeasureError(f"--param takes NAME=VALUE, not {text!r}")
+    return name, value
 
 
 def probe_argument(text):
@@ -71,6 +84,8 @@ def measure(argv):
     parser.add_argument("--probe", action="append", default=[], required=True,
                         help="NAME=NODE: a node's voltage in the ON state, written to the target file as NAME")
     parser.add_argument("--target", required=True, help="file in the run's folder for the ON state's figures")
+    parser.add_argument("--param", action="append", default=[],
+                        help="NAME=VALUE: a parameter of the deck set for this bench, after the run's own")
     arguments = parser.parse_args(argv)
     probes = [probe_argument(text) for text in arguments.probe]
 
@@ -85,7 +100,8 @@ def measure(argv):
     # Icarus starts only in the first analysis of an ngspice process, so the ON state is solved
     # in a process of its own. Both runs read the same header and circuit, so a mismatch sample
     # draws the same devices in each.
-    circuit = netlist(deck, header, cells, cosim.name)
+    parameters = [parameter_argument(text) for text in arguments.param]
+    circuit = netlist(deck, header, cells, cosim.name, parameters)
     simulate(folder, "on_state", circuit + on_state_control(circuit, probes, arguments.target))
     solved = printed_figures((folder / arguments.target).read_text() if (folder / arguments.target).is_file() else "")
     missing = [name for name, _ in probes if name not in solved]

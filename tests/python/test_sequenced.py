@@ -53,6 +53,18 @@ class NetlistTest(unittest.TestCase):
         self.assertIn("alter RHOLDBIAS 1\nalter RHOLDBOOST 1\nop\n", control)
         self.assertIn("print out_on_v > target.txt", control)
 
+    def test_bench_parameters_come_last(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_INPUT_OFFSET": "0.02"}):
+            circuit = sequenced.netlist(self.deck, "h", "c", "s", [("input_offset", "-0.1")])
+        self.assertEqual(circuit.splitlines()[-2:], [".param input_offset=0.02", ".param input_offset=-0.1"])
+        with self.assertRaisesRegex(MeasureError, "names no parameter"):
+            sequenced.netlist(self.deck, "h", "c", "s", [("record_stop", "2")])
+        for text in ("record_stop", "=2", "record_stop=", "1x=2", "a=2 3"):
+            with self.subTest(param=text):
+                with self.assertRaisesRegex(MeasureError, "--param takes NAME=VALUE"):
+                    sequenced.parameter_argument(text)
+        self.assertEqual(sequenced.parameter_argument("record_step=14u"), ("record_step", "14u"))
+
     def test_no_override_without_its_variable(self):
         with mock.patch.dict(os.environ, {}, clear=True):
             circuit = sequenced.netlist(self.deck, "h", "c", "s")

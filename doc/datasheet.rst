@@ -21,18 +21,18 @@ tail's current and noise cancel there. XIN drives VA from IN, XOUT drives VO fro
 VB, so no transconductor carries the currents of both capacitors. With C1 = 2 C2 the biquad has
 w0 = Gm / sqrt(C1 C2) and Q = 0.707.
 
-Every current comes from the IBIAS pin, a PTAT current that the chip's reference sinks from a
-PMOS diode in the bias tree. Each tail is four copies of the same 2 um by 20 um PMOS unit as the
-diode, so the cutoff follows IBIAS and holds over temperature. A two-stage Miller buffer drives
-VCM from REF, a third of VDDA taken by a divider of matched resistors and filtered below 0.1 Hz by
-a pseudo-resistor and 14 pF to VSS, so VCM keeps its DC level with the supply while ripple on
-VDDA at 50 Hz does not reach it, and ripple on VSS moves VCM, IN and OUT together. A bypass
-across the filter brings REF to the divider's level during CHARGE. The new reference and its
-buffer draw 12.9 nA more than the unfiltered VDDA/3 before them (274.6 nW against 259.1 nW at
-tt, power bench of .ci/run on commits 3e37a8a and f1b90b7), and no part of the reference
-biases itself, so it needs no start-up circuit. A PMOS source follower drives OUT, and the
-switch bank gates every branch off in power-down. The quad and the bias mirror are drawn
-common-centroid and simulated from their extracted layout.
+Every current comes from the IBIAS pin, a PTAT current that the chip's reference sinks from a PMOS
+diode in the bias tree. Each tail is four copies of the same 2 um by 20 um PMOS unit as the diode,
+so the cutoff follows IBIAS and holds over temperature. A two-stage Miller buffer drives VCM from
+REF, a third of VDDA taken by a divider of matched resistors and filtered below 0.1 Hz by a
+pseudo-resistor and 14 pF to VSS, so VCM keeps its DC level with the supply while ripple on VDDA at
+50 Hz does not reach it, and ripple on VSS moves VCM, IN and OUT together. A bypass across the
+filter brings REF to the divider's level during CHARGE. The new reference and its buffer draw 12.9
+nA more than the unfiltered VDDA/3 before them (274.6 nW against 259.1 nW at tt, power bench of
+.ci/run on commits 3e37a8a and f1b90b7, drawn cells extracted), and no part of the reference biases
+itself, so it needs no start-up circuit. A PMOS source follower drives OUT, and the switch bank
+gates every branch off in power-down. The quad and the bias mirror are drawn common-centroid and
+simulated from their extracted layout.
 
 .. code-block:: text
 
@@ -66,7 +66,8 @@ Pins
      - input
      - PTAT bias current, 10 nA at 27 C (10 nA x T / 300.15 K), sunk by the chip's reference
        from a PMOS diode inside the macro; the pin sits about two Vsg below VDDA, 0.23 V
-       above VSS at slow_cold and 0.48 V at tt (psrr deck's operating point, schematic)
+       above VSS at slow_cold and 0.48 V at tt (operating point of the psrr deck of .ci/run
+       on commit 11ab1b2, drawn cells extracted)
    * - IN
      - input
      - filter input, DC within 100 mV of VCM, from a source of up to 100 kOhm
@@ -170,12 +171,12 @@ Interface rules
   settled within 1 mV in every wake-up run of the sign-off (table below), and the 2 s records
   of the wake-up keep OUT within 1 mV of the ON state's DC solve after READY (Records outside
   CI).
-* The supply rejection rests on IBIAS not moving with the supply. At slow_cold the pin sits
-  0.23 V above VSS, where the bench's cascoded NMOS sink leaves saturation and its current
-  moves by about 18 % per volt of VDDA, which costs 27 dB of rejection at that corner (design
-  review, R41). The output follower's current source turns a relative change of IBIAS into
-  about n U_T (30 mV) times as much on OUT, so, by that estimate, a sink that moves by less
-  than 3 % per volt keeps this path 60 dB down.
+* The supply rejection rests on IBIAS not moving with the supply. At slow_cold the pin sits 0.23 V
+  above VSS, where the bench's cascoded NMOS sink leaves saturation and its current moves by about
+  18 % per volt of VDDA (inferred from VPFIX's tracking in the run by hand that R41 of the design
+  review describes), which costs 27 dB of rejection at that corner. The output follower's current
+  source turns a relative change of IBIAS into about n U_T (30 mV) times as much on OUT, so, by that
+  estimate, a sink that moves by less than 3 % per volt keeps this path 60 dB down.
 * The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
   and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
   ``--at input_offset=-0.1,-0.05,0.05,0.1`` (``signoff sim`` on commit 3e37a8a, drawn cells
@@ -184,7 +185,8 @@ Interface rules
   (slow_cold, 100 mV below VCM). Wider offsets were not run.
 * EN may fall and rise again at any time. With EN low for one clock in SETTLE, IBIAS, IN, OUT
   and VCM stay within 8.3 mV below VSS and 383 mV below VDDA, and the wake-up from the second
-  edge is at most 5.08 ms (enable_drop rows). The control pins, driven by the kit's
+  edge is at most 5.08 ms (enable_drop rows, in the run that the tables name). The control
+  pins, driven by the kit's
   sg13g2_buf_1, overshoot to 29.9 mV below VSS and 33.5 mV above VDDA for a few nanoseconds on
   their own edges at slow_cold, in every wake-up; those excursions are the drivers' and are
   not held to the rows' 10 mV.
@@ -213,24 +215,27 @@ a bench that does not run at that corner.
 
 .. include:: characteristics.rst
 
-VCM is a third of VDDA at DC, but REF, which the buffer follows, is filtered below 0.1 Hz, so
-50 Hz on VDDA reaches VCM, and through the front end IN, 64.7 dB down at slow_cold. The rejection
-of OUT is 71.4 dB at tt and at least 45.7 dB (slow_cold) at every corner, against the 40 dB
-row. At slow_cold OUT moves against the core's output through the output follower's current
-source, because the bench's IBIAS sink there leaves saturation and IBIAS follows the supply
-(design review, R41). With an ideal sink the rejection at slow_cold is 72.8 dB (psrr deck at
-slow_cold with the sink replaced, run by hand, schematic). Ripple on VSS against the bench's
-ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
-against VSS rejects it by at least 59.7 dB (fast_hot, vss_ripple bench).
+VCM is a third of VDDA at DC, but REF, which the buffer follows, is filtered below 0.1 Hz, so 50 Hz
+on VDDA reaches VCM, and through the front end IN, 64.7 dB down at slow_cold (psrr deck of .ci/run
+on commit 11ab1b2, run again by hand with VCM printed, drawn cells extracted). The rejection of OUT
+is 71.4 dB at tt and at least 45.7 dB (slow_cold) at every corner, against the 40 dB row (psrr
+bench, in the run that the tables name, drawn cells extracted). At slow_cold OUT moves against the
+core's output through the output follower's current source, because the bench's IBIAS sink there
+leaves saturation and IBIAS follows the supply (design review, R41). With an ideal sink the
+rejection at slow_cold is 72.8 dB (the same deck with the bench's sink replaced by an ideal current
+source, run by hand and not committed, drawn cells extracted). Ripple on VSS against the bench's
+ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT against
+VSS rejects it by at least 59.7 dB (fast_hot, vss_ripple bench, in the run that the tables name,
+drawn cells extracted).
 
-The noise bench's post script splits the output noise power by block and device kind. At tt, in
-the run that the tables name, the core's PMOS pairs give about 34 %, its NMOS mirror stacks
-13 %, the bias tree 34 % (mostly the PMOS diodes on VTAIL and VPFIX), the mid-rail buffer 9 %
-(under 0.01 % from its resistor divider, which REF's filter removes), the output follower 4 %
-and the bench's IBIAS mirror 6 %. Flicker noise makes up 33 % of the total. VCM's own noise
-reaches OUT at 5.2 to 8.3 uVrms over the corners and the fixed bias line carries 32 to 36 % of
-the output noise power, against the stretch budgets of 5 uVrms and 10 %, which stay open with
-three recorded attempts (design failures).
+The noise bench's post script splits the output noise power by block and device kind. At tt, in the
+run that the tables name (drawn cells extracted), the core's PMOS pairs give about 34 %, its NMOS
+mirror stacks 13 %, the bias tree 34 % (mostly the PMOS diodes on VTAIL and VPFIX), the mid-rail
+buffer 9 % (under 0.01 % from its resistor divider, which REF's filter removes), the output follower
+4 % and the bench's IBIAS mirror 6 %. Flicker noise makes up 33 % of the total. VCM's own noise
+reaches OUT at 5.2 to 8.3 uVrms over the corners and the fixed bias line carries 32 to 36 % of the
+output noise power, against the stretch budgets of 5 uVrms and 10 %, which stay open with three
+recorded attempts (design failures).
 
 Curves
 ------
@@ -267,13 +272,13 @@ Model and long records
 ----------------------
 
 A Verilog-A model of the filter, four tanh transconductors with C1, C2 and the output follower,
-stands in for the transistors where a run would be too long. The model bench fits its
-parameters at each corner from block runs of the transistor cells (drawn cells extracted), and
-its cutoff stays within the table's figure of the transistors' at the same corner. The dynamic
-range in the table is the model's output at 1 % THD over its output noise. The model's output
-noise is 4 to 6 % under the transistors' at every corner (model bench against the noise bench,
-same run), so its dynamic range reads up to 0.5 dB high. The model's own document gives the
-equations, the fit and every fitted parameter.
+stands in for the transistors where a run would be too long. The model bench fits its parameters at
+each corner from block runs of the transistor cells (drawn cells extracted), and its cutoff stays
+within the table's figure of the transistors' at the same corner. The dynamic range in the table is
+the model's output at 1 % THD over its output noise. The model's output noise is 4 to 6 % under the
+transistors' at every corner (the model's noise from the model bench against the extracted noise
+bench, both in the run that the tables name), so its dynamic range reads up to 0.5 dB high. The
+model's own document gives the equations, the fit and every fitted parameter.
 
 .. figure:: plots/thd_amplitude.png
 
@@ -312,9 +317,10 @@ schematic).
 
 REF is charged during CHARGE through the bypass across its filter, from the divider's
 Thevenin resistance of 12 MOhm, so it starts RELEASE within 0.03 mV of the ON state's DC value
-at every corner (ref_release row). CHARGE is 80 cycles for that charge. SETTLE (202 cycles)
-was set from the slowest wake-up seen while the bias chain was being repaired, and READY now
-leads the slowest sample by 3.48 ms. The characteristics give the wake-up and READY's lead at
+at every corner (ref_release row, in the run that the tables name, drawn cells extracted).
+CHARGE is 80 cycles for that charge. SETTLE (202 cycles) was set from the slowest wake-up seen
+while the bias chain was being repaired, and READY now leads the slowest sample by 3.48 ms in
+that run. The characteristics give the wake-up and READY's lead at
 each corner, over mismatch and with the input off VCM, each judged against a DC solve of the ON
 state rather than the record's end.
 
@@ -443,14 +449,14 @@ cover.
 Records outside CI
 ------------------
 
-The records below follow up findings R29 to R32 of the design review. They come from make
-targets that a designer runs (``make ibias-tolerance``, ``make supply-drop``, ``make overload``
-and ``make wakeup-long``), and ``make check`` runs none of them. Every figure here was made by
-those targets on the filtered reference, at the commit that each table names, with
-scp_transconductor and bias_mirror from their extracted layout (capacitance only) and every
-other block from its schematic, as the sign-off configuration simulates them. Those commits
-differ from the one that the characteristics name in documents, tools, the Verilog-A model and
-the logic bench's model of the macro, not in any circuit or ngspice deck. Each target prints its table in the form given here through
+The records below follow up findings R29 to R32 of the design review. They come from make targets
+that a designer runs (``make ibias-tolerance``, ``make supply-drop``, ``make overload`` and ``make
+wakeup-long``), and ``make check`` runs none of them. Every figure here was made by those targets on
+the filtered reference, at the commit that each table names, with scp_transconductor and bias_mirror
+from their extracted layout (capacitance only) and every other block from its schematic, as the
+sign-off configuration simulates them. Those commits differ from the one that the characteristics
+name in documents, tools, the Verilog-A model and the logic bench's model of the macro, not in any
+circuit or ngspice deck. Each target prints its table in the form given here through
 ``tools/record_tables.py``, and fails when a run printed no figure.
 
 IBIAS tolerance
@@ -595,14 +601,14 @@ with nothing to mark them. Only a 1 ms drop was run.
 Wake-up over 2 s
 ~~~~~~~~~~~~~~~~
 
-REF's filter holds any error of REF at RELEASE for seconds, and OUT follows it, so the wake-up
-rows judge OUT against a DC solve of the ON state rather than the record's end. The
-wakeup_long bench runs the wakeup bench's deck with its record carried on to 2 s after EN
-(record_stop at 2.001 s), in steps of at most 14 us (record_step), at slow_cold, where REF
-charges slowest, and at fast_hot, where it leaks most. The table's runs were made with a copy
-of that deck that differed only in those two settings, which the deck now takes as
-parameters. The last exit is the last time OUT leaves 1 mV of the ON state's value over the
-whole record, so a margin above zero means that OUT stayed within 1 mV from READY to 2 s.
+REF's filter holds any error of REF at RELEASE for seconds, and OUT follows it, so the wake-up rows
+judge OUT against a DC solve of the ON state rather than the record's end. The wakeup_long bench
+runs the wakeup bench's deck with its record carried on to 2 s after EN (record_stop at 2.001 s), in
+steps of at most 14 us (record_step), at slow_cold, where REF charges slowest, and at fast_hot,
+where it leaks most. The table's runs were made with a copy of that deck that differed only in those
+two settings and its data file's name; the deck now takes the two as parameters. The last exit is
+the last time OUT leaves 1 mV of the ON state's value over the whole record, so a margin above zero
+means that OUT stayed within 1 mV from READY to 2 s.
 
 .. Printed by tools/record_tables.py from ``make wakeup-long``, slow_cold on commit 8a5cac2
    and fast_hot on commit 630b0af (the first fast_hot run timed out),

@@ -371,7 +371,8 @@ Review of the new reference
 The macro with its filtered reference was run through CI on commit 11ab1b2, and its weakest
 supply rejection was traced by hand: the psrr deck of that run at slow_cold, run again with
 the nodes inside the macro printed and, in turn, the fixed line's sink and the bench's IBIAS
-sink replaced by ideal current sources (those edits are not committed).
+sink replaced by ideal current sources (those edits are not committed). Every run there had
+the drawn cells extracted and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,8 @@ are not those at O. The X outputs of the other three go to VSS, where their nois
 count. The front end refers its output to VCM, so VCM's own noise rides on IN. The model
 puts it in series with IN ahead of XIN as a voltage noise: white, flicker, and a 1/f^2 part
 (``flicker_noise`` with exponent 2, S = S_w (1 + f_c / f + (f_d / f)^2)), since REF's filter,
-whose pole lies near 0.05 Hz, turns the divider's noise into 1/f^2 across the band. The
+whose pole lies near 0.05 Hz by the schematic's values (0.13 to 0.25 TOhm into 17.5 pF), turns
+the divider's noise into 1/f^2 across the band. The
 model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
 ``idtmod`` or ``absdelay``.
 

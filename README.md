@@ -7,7 +7,7 @@ subthreshold gm-C biquad, after "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold 
 for EEG/ECG Recording" (sections II and III). It runs from 1.08 to 1.32 V over 0 to 70 C, takes
 275 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
 output within a few milliseconds. Its VCM is a third of the supply filtered below 0.1 Hz, and
-OUT rejects ripple at 50 Hz on either supply by at least 45 dB.
+OUT rejects ripple at 50 Hz on either supply by at least 45 dB (see Results).
 
 ## Block diagram
 

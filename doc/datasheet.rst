@@ -185,11 +185,10 @@ Interface rules
   (slow_cold, 100 mV below VCM). Wider offsets were not run.
 * EN may fall and rise again at any time. With EN low for one clock in SETTLE, IBIAS, IN, OUT
   and VCM stay within 8.3 mV below VSS and 383 mV below VDDA, and the wake-up from the second
-  edge is at most 5.08 ms (enable_drop rows, in the run that the tables name). The control
-  pins, driven by the kit's
-  sg13g2_buf_1, overshoot to 29.9 mV below VSS and 33.5 mV above VDDA for a few nanoseconds on
-  their own edges at slow_cold, in every wake-up; those excursions are the drivers' and are
-  not held to the rows' 10 mV.
+  edge is at most 5.08 ms (enable_drop rows, in the run that the tables name, drawn cells
+  extracted). The control pins, driven by the kit's sg13g2_buf_1, overshoot to 29.9 mV below
+  VSS and 33.5 mV above VDDA for a few nanoseconds on their own edges at slow_cold, in every
+  wake-up; those excursions are the drivers' and are not held to the rows' 10 mV.
 * OUT sits one PMOS Vsg above the core's output, so the ADC should take VCM plus that shift as
   its reference, or be calibrated. The shift's spread over mismatch is in the table.
 * An ADC whose sampler resets its 1 pF to VSS before each acquisition needs an acquisition time

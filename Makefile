@@ -114,8 +114,8 @@ cell-plots: layout
 clean:
 	rm -rf build
 
-# Records outside CI: cutoff against IBIAS, VDDA dropped in ON and input overload (design review
-# R29 to R31). Each target prints a table for the datasheet. It fails when signoff sim fails, and
+# Records outside CI: cutoff against IBIAS, VDDA dropped in ON, input overload and the 2 s wake-up (design review
+# R29 to R32). Each target prints a table for the datasheet. It fails when signoff sim fails, and
 # the table script fails on any run that printed no figure.
 .PHONY: ibias-tolerance supply-drop overload wakeup-long
 RECORD_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs

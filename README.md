@@ -37,9 +37,9 @@ does not depend on where the input's DC sits.
 ## Results
 
 Every figure below was read from one run of `.ci/run` (`make check`) on a clean clone of commit
-3e37a8a, with an empty HOME and no `../shared` beside the clone, so that run's lock check had
-nothing to compare (`signoff lock` passed in the work tree). All three configurations ended in
-`SIGNOFF PASS`. The transistor figures come from the extracted layout of scp_transconductor and
+3e37a8a, with an empty HOME and the project's shared lock beside the clone, so that run's lock
+check compared it and passed (`signoff lock` passes in the work tree too). All three
+configurations ended in `SIGNOFF PASS`. The transistor figures come from the extracted layout of scp_transconductor and
 bias_mirror (capacitance only) with every other block from its schematic and the schematic
 capacitors. The model rows come from the Verilog-A model that the model bench fits from block
 runs at the same corner. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives
@@ -101,12 +101,13 @@ follower's Vsg, by which OUT sits above the core's output by design. The run too
 ngspice and command analysis time in all (185 unit tests first), the longest benches being
 wakeup (21 runs, 737 s) and thd (7 runs, 658 s), and the whole of `.ci/run` took 8 minutes 8
 seconds of wall time on 8 cores, of which the first 3.5 minutes shared the machine with
-records outside CI. A second run on a clean clone of commit c8f36ea, which changes documents,
-the records' configuration, their table tool and its tests but no circuit, bench or row,
-printed the same table at every corner
-(tools/datasheet_tables.py on both runs), passed 186 unit tests and took 2608 s of analysis
-and 8 minutes 18 seconds of wall time on an otherwise idle machine. `doc/corners.rst` keeps
-the cutoff's spread budget and the table of
+records outside CI. A later run on a clean clone of commit a31cdb2, which
+changes documents, the records and their tools, and the command benches' code (one ngspice
+runner, the wakeup deck's record length as a parameter), but no circuit or row, printed the
+same table at every corner (tools/datasheet_tables.py on both runs), passed 191 unit tests
+and took 2528 s of analysis and 8 minutes 9 seconds of wall time on 8 cores, one of them busy
+with a record outside CI. It ran with no `../shared` beside the clone, so its lock check had
+nothing to compare. `doc/corners.rst` keeps the cutoff's spread budget and the table of
 `make crossings`, and `doc/model.rst` the model, its fit and its sweeps.
 
 ## Drawn cells
@@ -178,8 +179,8 @@ the locked limits in `signoff/fusedlowpass.limits.toml`. Only a run whose last l
 `SIGNOFF PASS` is signed off. Until then a run ends with `SIGNOFF OPEN`, and
 `signoff/pending` lists every row, cell and fault that is still open, with its reason.
 
-The project also uses ngspice 45, OpenVAF (for the model), Icarus Verilog 13, NumPy, and OpenROAD-flow-scripts in
-`$FLOW_HOME` with Yosys (its built-in `read_slang`), OpenROAD and OpenSTA on the path. The
+The project also uses ngspice 45, OpenVAF (for the model), Icarus Verilog 13, NumPy, and
+OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys (its built-in `read_slang`), OpenROAD and OpenSTA on the path. The
 targets that draw curves install Matplotlib into the same environment. `make tolerance`
 repeats the current-tolerance study of `doc/tolerance.rst`.
 

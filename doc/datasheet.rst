@@ -605,9 +605,10 @@ judge OUT against a DC solve of the ON state rather than the record's end. The w
 runs the wakeup bench's deck with its record carried on to 2 s after EN (record_stop at 2.001 s), in
 steps of at most 14 us (record_step), at slow_cold, where REF charges slowest, and at fast_hot,
 where it leaks most. The table's runs were made with a copy of that deck that differed only in those
-two settings and its data file's name; the deck now takes the two as parameters. The last exit is
-the last time OUT leaves 1 mV of the ON state's value over the whole record, so a margin above zero
-means that OUT stayed within 1 mV from READY to 2 s.
+two settings and its data file's name; the deck now takes the two as parameters, and its run at
+fast_hot (``signoff sim`` on commit 1151540) gave the same figures to every printed digit. The last
+exit is the last time OUT leaves 1 mV of the ON state's value over the whole record, so a margin
+above zero means that OUT stayed within 1 mV from READY to 2 s.
 
 .. Printed by tools/record_tables.py from ``make wakeup-long``, slow_cold on commit 8a5cac2
    and fast_hot on commit 630b0af (the first fast_hot run timed out),

@@ -1,5 +1,8 @@
 """REF's DC offset from DIV by leakage, from the ON state with REF held at DIV's level.
 
+The pseudo-resistor's conductance comes from REF held 1 mV above and below DIV, so the run names
+no device inside the cell.
+
 The kit's cap_cmim puts 55 mOhm in series with its plate, and beside it a current of a few
 femtoamps into REF cannot be resolved in an operating point. The REF capacitor carries no DC
 current, so this run drops it from a copy of the netlist, holds REF at DIV with a voltage
@@ -15,7 +18,6 @@ from .record import MeasureError, Parser, printed_figures, run
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "midrail_buffer"
-PSEUDO_RESISTOR = "xmpr"
 
 DECK = """\
 * reference leakage: the macro in ON with REF held at DIV, REF capacitor left out of the copy
@@ -29,8 +31,18 @@ VHOLD HOLD xdut.xbuf.ref 0
 .control
 op
 let ref_leakage_fa=i(vhold)*1e15
-let pseudo_resistor_ps=@n.xdut.xbuf.{device}[gds]*1e12
-let ref_leakage_offset_mv=ref_leakage_fa/pseudo_resistor_ps
+* REF 1 mV above DIV, then below
+alter vhold dc=-1m
+op
+let above=i(vhold)
+alter vhold dc=1m
+op
+let below=i(vhold)
+let pseudo_resistor_ps=(op2.above-op3.below)*1e12/2e-3
+let ref_leakage_offset_mv=op1.ref_leakage_fa/pseudo_resistor_ps
+setplot op1
+let pseudo_resistor_ps=op3.pseudo_resistor_ps
+let ref_leakage_offset_mv=op3.ref_leakage_offset_mv
 let vcm_v=v(vcm)
 print ref_leakage_fa pseudo_resistor_ps ref_leakage_offset_mv vcm_v
 rusage time
@@ -79,8 +91,7 @@ def measure(argv):
     (folder / "cells_without_ref_capacitor.spice").write_text(copy)
 
     output = simulate(folder, "reference_leakage",
-                      DECK.format(header=header, netlist=folder / "cells_without_ref_capacitor.spice", root=ROOT,
-                                  device=f"{PSEUDO_RESISTOR}.nsg13_hv_nmos"))
+                      DECK.format(header=header, netlist=folder / "cells_without_ref_capacitor.spice", root=ROOT))
     values = printed_figures(output)
     names = ("ref_leakage_fa", "pseudo_resistor_ps", "ref_leakage_offset_mv", "vcm_v")
     missing = [name for name in names if name not in values]

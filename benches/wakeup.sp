@@ -5,7 +5,7 @@
 * the input's DC against VCM, as a front end's own offset puts it
 .param input_offset=0
 
-* READY rises at cycle 349 (10.67 ms). The clock stops at cycle 362 (11.05 ms) and the record at
+* READY rises at cycle 338 (10.31 ms). The clock stops at cycle 362 (11.05 ms) and the record at
 * 12 ms, since OUT's target comes from a DC solve of the ON state (fusedlowpass_measure.sequenced)
 * and not from the record's end. The 2 s record outside CI sets record_stop to 2.001 s and, to
 * keep the run short, record_step to 14 us, still under half a clock period, so that the bridge

@@ -5,15 +5,14 @@
 // SETTLE for fixed numbers of clock cycles and then raises READY. EN seen low
 // returns it to OFF on the next edge from any state. The state register holds
 // the four outputs themselves, so every output comes straight from a flop.
-// CHARGE is 80 cycles (2.44 ms), so that REF, filtered below the band, reaches
-// the divider's level through its bypass before RELEASE. READY rises 314
-// cycles after the sequence starts, 9.64 to 9.67 ms after EN; the wakeup rows
-// hold READY after the settled output. Past 212 cycles of SETTLE READY would
-// break the 10 ms budget.
+// CHARGE is 120 cycles (3.66 ms), so that REF's 36 pF reaches the divider's
+// level through its bypass before RELEASE. READY rises 302 cycles after the
+// sequence starts, 9.28 to 9.31 ms after EN, which leaves 7% of the 10 ms for
+// the clock's tolerance; the wakeup rows hold READY after the settled output.
 module wake_sequencer #(
-    parameter int CHARGE_CYCLES = 80,
+    parameter int CHARGE_CYCLES = 120,
     parameter int SETTLE_FAST_CYCLES = 32,
-    parameter int SETTLE_CYCLES = 202
+    parameter int SETTLE_CYCLES = 150
 ) (
     input  logic CLK,
     input  logic RST_N,

@@ -7,9 +7,9 @@ module sequencer_tb;
     localparam real SAMPLE_DELAY = 100.0;
     localparam real MS = 1.0e6;
 
-    localparam int CHARGE_CYCLES = 80;
+    localparam int CHARGE_CYCLES = 120;
     localparam int SETTLE_FAST_CYCLES = 32;
-    localparam int SETTLE_CYCLES = 202;
+    localparam int SETTLE_CYCLES = 150;
     localparam int SYNC_EDGES = 2;
     localparam real BIAS_LEAD = 1.0 * MS;
     localparam real WAKEUP_LIMIT = 10.0 * MS;

@@ -98,6 +98,10 @@ def measure(argv):
     parser.add_argument("--reference-target-name", default="ref_on_v", help="that node's value in --target-file")
     parser.add_argument("--release-column", help="RELEASE pin, at whose rising edge the reference is read")
     parser.add_argument("--reference-name", default="ref_release_error_mv")
+    parser.add_argument("--reference-ready-name", default="ref_ready_error_mv",
+                        help="the reference against its ON-state value at READY's rising edge")
+    parser.add_argument("--reference-end-name", default="ref_end_error_mv",
+                        help="the reference against its ON-state value at the record's end")
     parser.add_argument("--tolerance", type=float, default=1e-3, help="half-width of the band, V")
     parser.add_argument("--final-window", type=float, default=2e-3, help="end of the record that sets the final value, s")
     parser.add_argument("--final-drift", type=float, default=1e-4, help="largest movement over the final window, V")
@@ -151,8 +155,11 @@ def measure(argv):
         figures.append((f"{arguments.name}_final_v", target))
     if arguments.reference_column:
         release = logic_edge(time, record.column(arguments.release_column), arguments.release_column)
-        reference = value_at(time, record.column(arguments.reference_column), release)
-        figures.append((arguments.reference_name, 1e3 * (reference - solved[1])))
+        column = record.column(arguments.reference_column)
+        figures.append((arguments.reference_name, 1e3 * (value_at(time, column, release) - solved[1])))
+        if arguments.ready_column:
+            figures.append((arguments.reference_ready_name, 1e3 * (value_at(time, column, ready) - solved[1])))
+        figures.append((arguments.reference_end_name, 1e3 * (float(column[-1]) - solved[1])))
     return figures
 
 

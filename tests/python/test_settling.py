@@ -219,6 +219,10 @@ class TargetTest(unittest.TestCase):
         self.assertAlmostEqual(found["wakeup_ms"], 1e3 * TAU * math.log(FINAL / 1.2e-3), delta=5e-3)
         expected = -2.0 * math.exp(-(2.5e-3 + 2.5e-9 - ENABLE) / TAU)
         self.assertAlmostEqual(found["ref_release_error_mv"], expected, delta=2e-3)
+        at_ready = -2.0 * math.exp(-(9.4e-3 + 2.5e-9 - ENABLE) / TAU)
+        self.assertAlmostEqual(found["ref_ready_error_mv"], at_ready, delta=0.05 * abs(at_ready))
+        at_end = -2.0 * math.exp(-(self.time[-1] - ENABLE) / TAU)
+        self.assertAlmostEqual(found["ref_end_error_mv"], at_end, delta=0.05 * abs(at_end))
         self.assertNotIn("wakeup_ms_final_v", found)
 
     def test_second_rising_edge(self):

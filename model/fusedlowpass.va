@@ -6,7 +6,7 @@
 module fusedlowpass_model(in, out, vss);
     inout in, out, vss;
     electrical in, out, vss;
-    electrical va, vb, vc, vo, drive;
+    electrical va, vb, vc, vo, drive, reference_filtered;
 
     // transconductors, all four alike
     parameter real gm = 131e-9 from (0:inf);
@@ -20,11 +20,13 @@ module fusedlowpass_model(in, out, vss);
     parameter real noise_x_white = 0 from [0:inf);
     parameter real noise_x_corner = 0 from [0:inf);
 
-    // VCM's own noise, which reaches IN through the front end: white, flicker, and the 1/f^2 of
-    // REF's filter, equal to the white level at reference_noise_drift
+    // VCM's own noise, which reaches IN through the front end: white, flicker, and the thermal
+    // noise that REF's filter passes through its pole, reference_noise_filtered times the white
+    // level below the pole
     parameter real reference_noise_white = 0 from [0:inf);
     parameter real reference_noise_corner = 0 from [0:inf);
-    parameter real reference_noise_drift = 0 from [0:inf);
+    parameter real reference_noise_filtered = 0 from [0:inf);
+    parameter real reference_noise_pole = 1 from (0:inf);
 
     // capacitors
     parameter real c1 = 295e-12 from (0:inf);
@@ -50,10 +52,13 @@ module fusedlowpass_model(in, out, vss);
         out_vo = limit * tanh((V(va, vss) - V(vo, vss) - input_offset) / linear_range);
 
         // The input is referred to VCM, so VCM's noise adds to IN ahead of XIN.
-        V(drive, in) <+ white_noise(reference_noise_white, "reference_white")
-                        + flicker_noise(reference_noise_white * reference_noise_corner, 1, "reference_flicker")
-                        + flicker_noise(reference_noise_white * reference_noise_drift * reference_noise_drift, 2,
-                                        "reference_drift");
+        // The filtered part is a noise current into 1 S and 1 / (2 pi pole) F.
+        I(reference_filtered, vss) <+ V(reference_filtered, vss)
+                                      + ddt(V(reference_filtered, vss)) / (2 * `M_PI * reference_noise_pole);
+        I(reference_filtered, vss) <+ white_noise(reference_noise_white * reference_noise_filtered, "reference_filtered");
+        V(drive, in) <+ V(reference_filtered, vss)
+                        + white_noise(reference_noise_white, "reference_white")
+                        + flicker_noise(reference_noise_white * reference_noise_corner, 1, "reference_flicker");
 
         // XIN: P = IN, O = VA, X = VC
         I(vss, va) <+ in_va - conductance_o * (V(va, vss) - port_level);

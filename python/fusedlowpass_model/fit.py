@@ -33,6 +33,11 @@ NOISE_HIGH = 250.0
 # largest misfit that still counts as the assumed shape, over the fitted points
 TANH_MISFIT = 0.02
 NOISE_MISFIT = 0.15
+
+# poles tried for VCM's filtered noise, log-spaced
+POLE_LOWEST = 0.01
+POLE_HIGHEST = 1000.0
+POLE_STEPS = 241
 LINE_MISFIT = 0.01
 CONDUCTANCE_MISFIT = 0.05
 LIMIT_RATIO = (0.85, 1.3)
@@ -124,10 +129,37 @@ def fit_tanh(drive, current, share=TANH_SHARE):
     return limit / linear_range, linear_range, offset
 
 
-def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH, drift=False):
-    """(white, corner): the power density white (1 + corner / f) that fits the amplitude density in low to high.
-    With drift, (white, corner, drift): white (1 + corner / f + (drift / f)^2), for a spectrum that a filter's
-    pole below the band turns into 1/f^2 at its low end."""
+def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
+    """(white, corner): the power density white (1 + corner / f) that fits the amplitude density in low to high."""
+    f, power = noise_band(frequency, density, low, high)
+    weights, worst = fit_powers(f, power, (0, 1))
+    if not weights[0] > 0:
+        raise MeasureError("the noise spectrum gives no positive white level")
+    if worst > NOISE_MISFIT:
+        raise MeasureError(f"the noise spectrum departs from white plus flicker by {100 * worst:.2g}% in power")
+    return weights[0], weights[1] / weights[0]
+
+
+def fit_reference_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
+    """(white, corner, filtered, pole): the power density white (1 + corner / f + filtered / (1 + (f / pole)^2)),
+    for VCM, whose filter passes its own thermal noise through one pole near the band's low end."""
+    f, power = noise_band(frequency, density, low, high)
+    best = None
+    for pole in numpy.geomspace(POLE_LOWEST, POLE_HIGHEST, POLE_STEPS):
+        shape = 1 / (1 + (f / pole) ** 2)
+        weights, worst = fit_shapes(power, [numpy.ones_like(f), 1 / f, shape])
+        if weights[0] > 0 and (best is None or worst < best[0]):
+            best = (worst, weights, pole)
+    if best is None:
+        raise MeasureError("the noise spectrum gives no positive white level")
+    worst, weights, pole = best
+    if worst > NOISE_MISFIT:
+        raise MeasureError(f"the noise spectrum departs from white, flicker and one pole by {100 * worst:.2g}% in power")
+    white = weights[0]
+    return white, weights[1] / white, weights[2] / white, float(pole)
+
+
+def noise_band(frequency, density, low, high):
     frequency = numpy.asarray(frequency, dtype=float)
     density = numpy.asarray(density, dtype=float)
     band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
@@ -139,41 +171,37 @@ def fit_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH, drift=False):
     f, power = frequency[band], density[band] ** 2
     if not (numpy.all(numpy.isfinite(power)) and numpy.all(density[band] > 0)):
         raise MeasureError("the noise spectrum holds a value that is not positive or not finite")
-
-    exponents = (0, 1, 2) if drift else (0, 1)
-    weights, worst = fit_powers(f, power, exponents)
-    if not weights[0] > 0:
-        raise MeasureError("the noise spectrum gives no positive white level")
-    if worst > NOISE_MISFIT:
-        shape = "white, flicker and 1/f^2" if drift else "white plus flicker"
-        raise MeasureError(f"the noise spectrum departs from {shape} by {100 * worst:.2g}% in power")
-    white = weights[0]
-    if drift:
-        return white, weights[1] / white, math.sqrt(weights[2] / white)
-    return white, weights[1] / white
+    return f, power
 
 
 def fit_powers(f, power, exponents):
-    """({k: weight of f^-k}, worst relative error): least squares on the relative error, which is linear in
-    the weights. The white term (k = 0) is always kept; when a weight comes out negative, the largest set of
-    terms whose weights are all positive is taken, the one that fits best among sets of the same size."""
-    others = [k for k in exponents if k != 0]
+    """({k: weight of f^-k}, worst relative error) for the terms f^-k of exponents, as fit_shapes."""
+    weights, worst = fit_shapes(power, [1 / f ** k for k in exponents])
+    return dict(zip(exponents, weights)), worst
+
+
+def fit_shapes(power, shapes):
+    """([weight of each shape], worst relative error): least squares on the relative error, which is linear in
+    the weights. The first shape (white) is always kept; when a weight comes out negative, the largest set of
+    shapes whose weights are all positive is taken, the one that fits best among sets of the same size."""
+    others = list(range(1, len(shapes)))
     for size in range(len(others), -1, -1):
         fits = []
         for kept in itertools.combinations(others, size):
             kept = (0, *kept)
-            rows = numpy.column_stack([1 / (f ** k * power) for k in kept])
-            solution, *_ = numpy.linalg.lstsq(rows, numpy.ones_like(f), rcond=None)
+            rows = numpy.column_stack([shapes[k] / power for k in kept])
+            solution, *_ = numpy.linalg.lstsq(rows, numpy.ones_like(power), rcond=None)
             if numpy.any(solution < 0):
                 continue
-            weights = {k: 0.0 for k in exponents}
-            weights.update({k: float(value) for k, value in zip(kept, solution)})
-            model = sum(weight / f ** k for k, weight in weights.items())
+            weights = [0.0] * len(shapes)
+            for k, value in zip(kept, solution):
+                weights[k] = float(value)
+            model = sum(weight * shape for weight, shape in zip(weights, shapes))
             fits.append((float(numpy.max(numpy.abs(model / power - 1))), weights))
         if fits:
             worst, weights = min(fits, key=lambda fit: fit[0])
             return weights, worst
-    return {k: 0.0 for k in exponents}, math.inf
+    return [0.0] * len(shapes), math.inf
 
 
 def sweep_about(voltage, values, reference, what):
@@ -267,9 +295,9 @@ def fit_folder(folder, reference):
     follower_white, follower_corner = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"))
 
     spectrum = Record.read(folder / REFERENCE_NOISE, scale="frequency")
-    # REF's filter turns the divider's and its own noise into 1/f^2 above its pole near 0.05 Hz.
-    reference_white, reference_corner, reference_drift = fit_noise(spectrum.time, spectrum.column("onoise_spectrum"),
-                                                                   drift=True)
+    # REF's filter passes the pseudo-resistor's thermal noise through its pole, near 3 Hz.
+    reference_white, reference_corner, reference_filtered, reference_pole = fit_reference_noise(
+        spectrum.time, spectrum.column("onoise_spectrum"))
 
     capacitors = Record.read(folder / CAPACITORS, scale="frequency")
     return {
@@ -285,7 +313,8 @@ def fit_folder(folder, reference):
         "noise_x_corner": noise["x"][1],
         "reference_noise_white": reference_white,
         "reference_noise_corner": reference_corner,
-        "reference_noise_drift": reference_drift,
+        "reference_noise_filtered": reference_filtered,
+        "reference_noise_pole": reference_pole,
         "c1": capacitance(capacitors, "c1"),
         "c2": capacitance(capacitors, "c2"),
         "follower_offset": follower_offset,
@@ -313,7 +342,8 @@ def figures(parameters):
         ("noise_x_corner_hz", p["noise_x_corner"]),
         ("reference_noise_white_nv", math.sqrt(p["reference_noise_white"]) * 1e9),
         ("reference_noise_corner_hz", p["reference_noise_corner"]),
-        ("reference_noise_drift_hz", p["reference_noise_drift"]),
+        ("reference_noise_filtered", p["reference_noise_filtered"]),
+        ("reference_noise_pole_hz", p["reference_noise_pole"]),
         ("c1_pf", p["c1"] * 1e12),
         ("c2_pf", p["c2"] * 1e12),
         ("follower_offset_mv", p["follower_offset"] * 1e3),

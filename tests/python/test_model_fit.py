@@ -25,11 +25,15 @@ def sweep(gm=GM, linear_range=RANGE, offset=OFFSET, span=0.15, step=0.005):
     return drive, gm * linear_range * numpy.tanh((drive - offset) / linear_range)
 
 
-def spectrum(white, corner, low=0.5, high=250, points=250, drift=0.0):
-    """A white plus flicker density, with a 1/f^2 part equal to white at drift, on the bench's linear grid,
-    which holds both ends of the band."""
+# VCM's filter pole in the folder of block runs
+REFERENCE_POLE = 3.0
+
+
+def spectrum(white, corner, low=0.5, high=250, points=250, filtered=0.0, pole=1.0):
+    """A white plus flicker density, with a part of filtered times white through one pole, on the bench's
+    linear grid, which holds both ends of the band."""
     frequency = numpy.linspace(low, high, points)
-    return frequency, numpy.sqrt(white * (1 + corner / frequency + (drift / frequency) ** 2))
+    return frequency, numpy.sqrt(white * (1 + corner / frequency + filtered / (1 + (frequency / pole) ** 2)))
 
 
 def decade_spectrum(white, corner, low=0.5, high=250, per_decade=20):
@@ -67,11 +71,11 @@ def write_runs(folder, gm=GM, linear_range=RANGE, complement=1.0):
                                     (fit.TRANSCONDUCTOR_PORT_X, "x", CONDUCTANCE_X)):
         voltage, current = port_sweep(conductance)
         write(folder / name, {"v-sweep": voltage, f"v({port})": voltage, f"i(v{port})": current})
-    for name, white, corner, drift in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4, 0.0),
-                                       (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0, 0.0),
-                                       (fit.FOLLOWER_NOISE, 2.8e-13, 50.0, 0.0),
-                                       (fit.REFERENCE_NOISE, 9.0e-14, 20.0, 11.0)):
-        frequency, density = spectrum(white, corner, drift=drift)
+    for name, white, corner, filtered in ((fit.TRANSCONDUCTOR_NOISE_O, 7.4e-27, 5.4, 0.0),
+                                          (fit.TRANSCONDUCTOR_NOISE_X, 3.0e-27, 12.0, 0.0),
+                                          (fit.FOLLOWER_NOISE, 2.8e-13, 50.0, 0.0),
+                                          (fit.REFERENCE_NOISE, 9.0e-14, 20.0, 40.0)):
+        frequency, density = spectrum(white, corner, filtered=filtered, pole=REFERENCE_POLE)
         write(folder / name, {"frequency": frequency, "onoise_spectrum": density})
     inputs = numpy.linspace(LEVEL - 0.1, LEVEL + 0.1, 21)
     write(folder / fit.FOLLOWER_DC, {"v-sweep": inputs, "v(in)": inputs, "v(out)": 0.995 * (inputs - LEVEL) + LEVEL + 0.265})
@@ -165,32 +169,41 @@ class NoiseTest(unittest.TestCase):
             fit.fit_noise(frequency, density * (1 + 0.5 * numpy.sin(numpy.log(frequency) * 3)))
 
 
-class NoiseDriftTest(unittest.TestCase):
+class ReferenceNoiseTest(unittest.TestCase):
 
-    def test_white_flicker_and_drift(self):
-        white, corner, drift = fit.fit_noise(*spectrum(9.6e-14, 16.4, drift=11.0), drift=True)
-        self.assertAlmostEqual(white / 9.6e-14, 1, delta=1e-6)
-        self.assertAlmostEqual(corner, 16.4, delta=1e-4)
-        self.assertAlmostEqual(drift, 11.0, delta=1e-5)
+    def test_white_flicker_and_pole(self):
+        white, corner, filtered, pole = fit.fit_reference_noise(*spectrum(9.6e-14, 16.4, filtered=40.0, pole=3.0))
+        self.assertAlmostEqual(white / 9.6e-14, 1, delta=0.02)
+        self.assertAlmostEqual(corner / 16.4, 1, delta=0.05)
+        self.assertAlmostEqual(filtered / 40.0, 1, delta=0.05)
+        self.assertAlmostEqual(pole / 3.0, 1, delta=0.03)
+
+    def test_poles_in_both_orders(self):
+        _, _, _, low = fit.fit_reference_noise(*spectrum(9.6e-14, 16.4, filtered=40.0, pole=1.5))
+        _, _, _, high = fit.fit_reference_noise(*spectrum(9.6e-14, 16.4, filtered=40.0, pole=6.0))
+        self.assertAlmostEqual(low / 1.5, 1, delta=0.03)
+        self.assertAlmostEqual(high / 6.0, 1, delta=0.03)
 
     def test_terms_left_out(self):
-        white, corner, drift = fit.fit_noise(*spectrum(9.6e-14, 16.4), drift=True)
-        self.assertAlmostEqual(corner, 16.4, delta=1e-4)
-        self.assertLess(drift, 1e-3)
-        white, corner, drift = fit.fit_noise(*spectrum(9.6e-14, 0, drift=11.0), drift=True)
-        self.assertLess(corner, 1e-4)
-        self.assertAlmostEqual(drift, 11.0, delta=1e-5)
+        white, corner, filtered, _ = fit.fit_reference_noise(*spectrum(9.6e-14, 16.4))
+        self.assertAlmostEqual(corner, 16.4, delta=1e-3)
+        self.assertLess(filtered, 1e-3)
+        white, corner, filtered, pole = fit.fit_reference_noise(*spectrum(9.6e-14, 0, filtered=40.0, pole=3.0))
+        self.assertLess(corner, 0.05 * 16.4)
+        self.assertAlmostEqual(filtered / 40.0, 1, delta=0.05)
 
-    def test_drift_without_the_term_fails(self):
+    def test_pole_without_the_term_fails(self):
         with self.assertRaisesRegex(MeasureError, "departs from white plus flicker"):
-            fit.fit_noise(*spectrum(9.6e-14, 16.4, drift=11.0))
+            fit.fit_noise(*spectrum(9.6e-14, 16.4, filtered=40.0, pole=3.0))
 
     def test_bad_spectrum_fails(self):
-        frequency, density = spectrum(9.6e-14, 16.4, drift=11.0)
-        with self.assertRaisesRegex(MeasureError, "departs from white, flicker and 1/f"):
-            fit.fit_noise(frequency, density * (1 + 0.5 * numpy.sin(numpy.log(frequency) * 3)), drift=True)
+        frequency, density = spectrum(9.6e-14, 16.4, filtered=40.0, pole=3.0)
+        with self.assertRaisesRegex(MeasureError, "departs from white, flicker and one pole"):
+            fit.fit_reference_noise(frequency, density * (1 + 0.5 * numpy.sin(numpy.log(frequency) * 3)))
         with self.assertRaisesRegex(MeasureError, "no point at 250 Hz"):
-            fit.fit_noise(frequency[:-1], density[:-1], drift=True)
+            fit.fit_reference_noise(frequency[:-1], density[:-1])
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            fit.fit_reference_noise(frequency, -density)
 
 
 class LineTest(unittest.TestCase):
@@ -263,9 +276,10 @@ class FolderTest(unittest.TestCase):
         self.assertAlmostEqual(p["follower_offset"], 0.265, delta=1e-6)
         self.assertAlmostEqual(p["follower_noise_white"] / 2.8e-13, 1, delta=1e-4)
         self.assertAlmostEqual(p["follower_noise_corner"], 50.0, delta=1e-2)
-        self.assertAlmostEqual(p["reference_noise_white"] / 9.0e-14, 1, delta=1e-4)
-        self.assertAlmostEqual(p["reference_noise_corner"], 20.0, delta=1e-2)
-        self.assertAlmostEqual(p["reference_noise_drift"], 11.0, delta=1e-3)
+        self.assertAlmostEqual(p["reference_noise_white"] / 9.0e-14, 1, delta=0.02)
+        self.assertAlmostEqual(p["reference_noise_corner"] / 20.0, 1, delta=0.05)
+        self.assertAlmostEqual(p["reference_noise_filtered"] / 40.0, 1, delta=0.05)
+        self.assertAlmostEqual(p["reference_noise_pole"] / REFERENCE_POLE, 1, delta=0.03)
 
     def test_command_prints_figures_and_instance(self):
         instance = self.folder / "fit.inc"

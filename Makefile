@@ -115,9 +115,10 @@ clean:
 	rm -rf build
 
 # Records outside CI: cutoff against IBIAS, VDDA dropped in ON, input overload and the 2 s wake-up (design review
-# R29 to R32). Each target prints a table for the datasheet. It fails when signoff sim fails, and
-# the table script fails on any run that printed no figure.
-.PHONY: ibias-tolerance supply-drop overload wakeup-long
+# R29 to R32), VDDA's rejection over frequency and OUT's shift under VDDA ripple. Each target prints a
+# table for the datasheet. It fails when signoff sim fails, and the table script fails on any run
+# that printed no figure.
+.PHONY: ibias-tolerance supply-drop overload wakeup-long psrr-sweep ripple-record
 RECORD_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
 RECORD_COMMIT = $$(git describe --always --dirty --abbrev=7)
 
@@ -151,3 +152,24 @@ overload: build
 	  --at overload=$(OVERLOAD_LEVELS) -j 2 --out build/overload
 	$(PYTHON) tools/record_tables.py overload --runs build/overload --corners $(RECORD_CORNERS) \
 	  --points=$(OVERLOAD_LEVELS) --commit $(RECORD_COMMIT)
+
+# VDDA to OUT from 1 Hz to 1 MHz in the ON state at the five locked corners, and its curves in
+# doc/plots/psrr_sweep.png
+psrr-sweep: build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim records/records.toml psrr_sweep --corner $(RECORD_CORNERS) --samples 0 -j 2 \
+	  --out build/psrr-sweep
+	$(PYTHON) tools/record_tables.py psrr-sweep --runs build/psrr-sweep --corners $(RECORD_CORNERS) \
+	  --commit $(RECORD_COMMIT)
+	$(PYTHON) tools/plot_datasheet.py --psrr-sweep build/psrr-sweep
+
+# OUT's DC shift under 50 mV of 50 Hz on VDDA, at the corner of the slowest reference and at
+# fast_hot_wcs. RIPPLE_RECORD_STOP is the record's end, 2 s after the ripple reaches its full
+# amplitude at 60 ms. The fit fails when the record is shorter than the shift's time constant.
+RIPPLE_RECORD_CORNERS := slow_cold,fast_hot_wcs
+RIPPLE_RECORD_STOP := 2.06
+ripple-record: build
+	signoff sim records/records.toml ripple_record --corner $(RIPPLE_RECORD_CORNERS) --samples 0 \
+	  --at record_stop=$(RIPPLE_RECORD_STOP) -j 2 --out build/ripple-record
+	$(PYTHON) tools/record_tables.py ripple-record --runs build/ripple-record --corners $(RIPPLE_RECORD_CORNERS) \
+	  --points $(RIPPLE_RECORD_STOP) --commit $(RECORD_COMMIT)

@@ -1,6 +1,8 @@
-"""Print the datasheet's tables of the records outside CI (IBIAS tolerance, VDDA drop, overload, 2 s wake-up) from their runs.
+"""Print the datasheet's tables of the records outside CI (IBIAS tolerance, VDDA drop, overload, 2 s wake-up, VDDA's
+rejection over frequency, OUT's shift under VDDA ripple) from their runs.
 
-Usage: tools/record_tables.py ibias|supply-drop|overload|wakeup-long --runs FOLDER --corners LIST [--points LIST] --commit HASH
+Usage: tools/record_tables.py ibias|supply-drop|overload|wakeup-long|psrr-sweep|ripple-record --runs FOLDER
+       --corners LIST [--points LIST] --commit HASH
 """
 
 import argparse
@@ -180,6 +182,49 @@ def wakeup_long_table(runs, corners, commit):
     return "\n\n".join([caption("make wakeup-long", corners, commit), list_table(header, rows)])
 
 
+PSRR_SPOTS = [("1hz", "1 Hz"), ("50hz", "50 Hz"), ("1khz", "1 kHz"), ("1mhz", "1 MHz")]
+
+
+def frequency_text(hertz):
+    if hertz >= 1e6:
+        return f"{hertz / 1e6:.3g} MHz"
+    if hertz >= 1e3:
+        return f"{hertz / 1e3:.3g} kHz"
+    return f"{hertz:.3g} Hz"
+
+
+def psrr_sweep_table(runs, corners, commit):
+    header = ["Corner", *(f"{label} (dB)" for _, label in PSRR_SPOTS), "Worst of the sweep (dB)",
+              "OUT against VCM, worst of the sweep (dB)"]
+    names = [f"psrr_{spot}_db" for spot, _ in PSRR_SPOTS]
+    rows = []
+    for corner in corners:
+        figures = run_figures(run_folder(runs, "psrr_sweep", corner),
+                              [*names, "psrr_worst_db", "psrr_worst_hz", "psrr_vcm_worst_db", "psrr_vcm_worst_hz"])
+        rows.append([corner, *(f"{figures[name]:.1f}" for name in names),
+                     f"{figures['psrr_worst_db']:.1f} at {frequency_text(figures['psrr_worst_hz'])}",
+                     f"{figures['psrr_vcm_worst_db']:.1f} at {frequency_text(figures['psrr_vcm_worst_hz'])}"])
+    return "\n\n".join([caption("make psrr-sweep", corners, commit), list_table(header, rows)])
+
+
+RIPPLE = ["ripple_shift_record_s", "ripple_shift_end_mv", "ripple_shift_final_mv", "ripple_shift_tau_s",
+          "ripple_shift_step_mv", "vcm_shift_end_mv", "ref_shift_end_mv"]
+
+
+def ripple_record_table(runs, corners, stop, commit):
+    header = ["Corner", "Record from the ripple's start (s)", "OUT's shift at the end (mV)",
+              "Fitted final shift (mV)", "Time constant (s)", "Step within the first period (mV)",
+              "VCM's shift at the end (mV)", "REF's shift at the end (mV)"]
+    rows = []
+    for corner in corners:
+        figures = run_figures(run_folder(runs, "ripple_record", corner, "record_stop", stop), RIPPLE)
+        rows.append([corner, f"{figures['ripple_shift_record_s']:.2f}", f"{figures['ripple_shift_end_mv']:+.3f}",
+                     f"{figures['ripple_shift_final_mv']:+.3f}", f"{figures['ripple_shift_tau_s']:.3g}",
+                     f"{figures['ripple_shift_step_mv']:+.3f}", f"{figures['vcm_shift_end_mv']:+.3f}",
+                     f"{figures['ref_shift_end_mv']:+.3f}"])
+    return "\n\n".join([caption("make ripple-record", corners, commit), list_table(header, rows)])
+
+
 def caption(target, corners, commit):
     return (f".. Printed by tools/record_tables.py from ``{target}`` on commit {commit}\n"
             f"   at {', '.join(corners)},\n   {VIEW}.")
@@ -197,14 +242,18 @@ def number_list(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("table", choices=["ibias", "supply-drop", "overload", "wakeup-long"])
+    parser.add_argument("table", choices=["ibias", "supply-drop", "overload", "wakeup-long", "psrr-sweep",
+                                          "ripple-record"])
     parser.add_argument("--runs", required=True, help="the --out folder of signoff sim")
     parser.add_argument("--corners", required=True, type=lambda text: text.split(","))
-    parser.add_argument("--points", type=number_list, help="IBIAS scales or input levels that were swept")
+    parser.add_argument("--points", type=number_list,
+                        help="IBIAS scales or input levels that were swept, or the ripple record's record_stop")
     parser.add_argument("--commit", required=True)
     arguments = parser.parse_args(argv)
-    if arguments.table in ("ibias", "overload") and not arguments.points:
+    if arguments.table in ("ibias", "overload", "ripple-record") and not arguments.points:
         parser.error(f"{arguments.table} needs --points")
+    if arguments.table == "ripple-record" and len(arguments.points) != 1:
+        parser.error("ripple-record takes the one record_stop of its runs as --points")
     try:
         if arguments.table == "ibias":
             if len(arguments.points) < 2:
@@ -214,6 +263,10 @@ def main(argv=None):
             text = supply_drop_table(arguments.runs, arguments.corners, arguments.commit)
         elif arguments.table == "wakeup-long":
             text = wakeup_long_table(arguments.runs, arguments.corners, arguments.commit)
+        elif arguments.table == "psrr-sweep":
+            text = psrr_sweep_table(arguments.runs, arguments.corners, arguments.commit)
+        elif arguments.table == "ripple-record":
+            text = ripple_record_table(arguments.runs, arguments.corners, arguments.points[0], arguments.commit)
         else:
             text = overload_table(arguments.runs, arguments.corners, arguments.points, arguments.commit)
     except TableError as error:

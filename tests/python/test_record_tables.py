@@ -194,5 +194,47 @@ class TablesTest(unittest.TestCase):
         self.assertIn("no figure ready_ms", lines[0])
 
 
+    def test_psrr_sweep_rows(self):
+        spots = "psrr_1hz_db = 34.30\npsrr_50hz_db = 71.36\npsrr_1khz_db = 47.56\npsrr_1mhz_db = 42.57\n"
+        worst = ("psrr_worst_db = 34.30\npsrr_worst_hz = 1\npsrr_vcm_worst_db = 34.76\n"
+                 "psrr_vcm_worst_hz = 1.5849e+05\n")
+        write_run(self.runs, "psrr_sweep", "tt", worst + spots)
+        status, lines = run_main(record_tables.main, ["psrr-sweep", "--runs", self.runs, "--corners", "tt",
+                                                      "--commit", "abc1234"])
+        self.assertEqual(status, 0, lines)
+        self.assertIn("     - 71.4", lines)
+        self.assertIn("     - 34.3 at 1 Hz", lines)
+        self.assertIn("     - 34.8 at 158 kHz", lines)
+
+    def test_psrr_sweep_cut_short_fails(self):
+        write_run(self.runs, "psrr_sweep", "tt", "psrr_worst_db = 34.30\npsrr_worst_hz = 1\n"
+                  "psrr_vcm_worst_db = 34.76\npsrr_vcm_worst_hz = 1.5849e+05\npsrr_1hz_db = 34.30\n")
+        status, lines = run_main(record_tables.main, ["psrr-sweep", "--runs", self.runs, "--corners", "tt",
+                                                      "--commit", "abc1234"])
+        self.assertEqual(status, 1)
+        self.assertIn("no figure psrr_50hz_db", lines[0])
+
+    def test_ripple_record_rows_and_failed_fit(self):
+        write_run(self.runs, "ripple_record", "fast_hot_wcs_record_stop_2.06", DECK_LOG,
+                  "ripple_shift_final_mv = 1.52\nripple_shift_tau_s = 0.61\nripple_shift_step_mv = -0.05\n"
+                  "ripple_shift_end_mv = 1.45\nripple_shift_misfit_uv = 3\nripple_shift_record_s = 2.01\n"
+                  "vcm_shift_end_mv = 1.5\nref_shift_end_mv = 1.49\n")
+        write_run(self.runs, "ripple_record", "slow_cold_record_stop_2.06", DECK_LOG,
+                  "Error: the fitted tau of 3.6 s is longer than the 2.01 s record\n")
+        arguments = ["ripple-record", "--runs", self.runs, "--points", "2.06", "--commit", "abc1234"]
+        status, lines = run_main(record_tables.main, [*arguments, "--corners", "fast_hot_wcs"])
+        self.assertEqual(status, 0, lines)
+        self.assertIn("     - +1.520", lines)
+        self.assertIn("     - 0.61", lines)
+        status, lines = run_main(record_tables.main, [*arguments, "--corners", "fast_hot_wcs,slow_cold"])
+        self.assertEqual(status, 1)
+        self.assertIn("no figure ripple_shift_record_s", lines[0])
+
+    def test_ripple_record_needs_one_stop(self):
+        status, lines = run_main(record_tables.main, ["ripple-record", "--runs", self.runs, "--corners", "tt",
+                                                      "--points", "2.06,4.06", "--commit", "abc1234"])
+        self.assertEqual(status, 2)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -17,9 +17,11 @@ XRB DIV VSS VSS rhigh w=0.5u l=150u b=24
 * Any current that the gates leave on REF crosses this conductance and shifts REF off DIV,
 * so the conductance is set from the bypass's and the pair's leakage at ff and 70 C.
 XMBI RD VPFIX VDDG VDDG sg13_lv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ W/L 1/100 of the diode's: 0.1 nA
-XMR1 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ replica, three units of the pseudo-resistor
+XMR1 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ replica, five units of the pseudo-resistor
 XMR2 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR3 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR4 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR5 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMF VDDG RD VG VSS sg13_lv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower, W/L 1/50 as the bias units, so its Vgs passes 4 UT
 XMFS1 VG NB FS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the bias line
 XMFS2 FS NB VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -90,10 +92,10 @@ XMPB VCM X PB2 VDDG sg13_lv_pmos w=12u l=50u ng=6 as=2.4p ad=2.4p ps=28u pd=28u 
 * Miller compensation
 * Rz near 1/gm2 of the normal mode cancels the right-half-plane zero. In boost gm2 is four
 * times larger, so BSTB puts 400 kOhm across Rz while the boost current flows.
-XRZ X Z VSS rhigh w=0.5u l=58u b=19 $ 3.5 MOhm, near 1/gm2 at half the output current
+XRZ X Z VSS rhigh w=0.5u l=58u b=39 $ 7 MOhm: its zero, with Cc, lifts the margin at ff and 70 C from 49 to 64 degrees
 XMRZ X BSTB ZB VDDG sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ X sits high, so the switch is a PMOS
 XRZB ZB Z VSS rhigh w=0.5u l=67u b=1 $ 400 kOhm
-XCC Z VCM cap_cmim w=89.4u l=89.4u $ 12 pF
+XCC Z VCM cap_cmim w=63.2u l=63.2u $ 6 pF: twice the crossover of 12 pF, and so twice the buffer's own supply rejection at 50 Hz
 
 * estimated wire loads
 XCW1 DIV VSS cparasitic c=20f

@@ -45,6 +45,18 @@ let vtail_v=v(vtail)
 let vpfix_v=v(vpfix)
 let ibias_v=v(ibias)
 
+* the copy into the fixed line is exact when its drain NCOPY sits at the diode's VTAIL
+let ncopy_offset_mv=1e3*(v(xtree.ncopy)-v(vtail))
+
+* headroom of the bench's cascoded IBIAS sink: the smaller of its cascode's and its bottom
+* device's Vds, less the 4 UT that a subthreshold drain needs to be saturated
+let sink_cascode_vds_mv=1e3*(v(ibias)-v(nbc))
+let sink_bottom_vds_mv=1e3*v(nbc)
+let ibias_sink_headroom_mv=1e3*(v(nbc)-4*ut)
+if sink_cascode_vds_mv < sink_bottom_vds_mv
+  let ibias_sink_headroom_mv=1e3*(v(ibias)-v(nbc)-4*ut)
+end
+
 * steps of O for the slope factor
 * Separate operating points, because the first point of a dc sweep from 0.3995 V
 * converged to a wrong solution at ss, 1.08 V, 0 C.
@@ -61,6 +73,6 @@ let gm_cell=(below-op2.above)/1e-3
 let slope_factor=op1.quad*(1+op1.sink_ratio_o)/(2*gm_cell*op1.ut)
 setplot op1
 let slope_factor=op3.slope_factor
-print ibias_ratio ibias_gate_percent tail_ratio slope_factor sink_ratio_o sink_ratio_x tail_na gate_pa vtail_v vpfix_v ibias_v
+print ibias_ratio ibias_gate_percent tail_ratio slope_factor sink_ratio_o sink_ratio_x tail_na gate_pa vtail_v vpfix_v ibias_v ncopy_offset_mv ibias_sink_headroom_mv sink_cascode_vds_mv sink_bottom_vds_mv
 rusage time
 .endc

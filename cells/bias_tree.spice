@@ -7,13 +7,14 @@
 * doubles as the cascode gate line one Vsg below VTAIL.
 * The cascode pair is wide and short (W/L 20, against 0.1 for a unit) so that its Vsg is
 * small and the pin leaves a cascoded sink room to stay saturated: at 2 um by 20 um the pin sat
-* 0.23 V above VSS at ss, 1.08 V, 0 C, and the bench's sink left saturation. Two 10 um
-* fingers, since a wider finger loses current per micron in the kit's model; 20 um2 of gate
-* each, half a unit's. Wider (40 um by 1 um) lifts the pin 19 mV more, but its junctions'
-* leakage at 70 C bypasses the diode and pulls the tail ratio down by 0.3 %.
+* 0.23 V above VSS at ss, 1.08 V, 0 C, and the bench's sink left saturation. Two fingers of
+* 7 um, 9.8 um2 of gate each device, a quarter of a unit's. The devices' drain junction and
+* gate-drain overlap leak into NCAS with the supply at ff and 70 C, so the width is no more
+* than the pin needs: 20 um by 1 um lifted the pin 4 mV more and cost 0.9 dB more of the
+* rejection at fast_hot, and its model-bench operating points failed at ss, 0 C.
 XMIR VDDG VSS VTAIL NCOPY bias_mirror
-XMP0C IBIAS IBIAS VTAIL VDDG sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ its gate current adds to the pin, not to a copy
-XMP1C NCAS IBIAS NCOPY VDDG sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ same device, so NCOPY sits at VTAIL
+XMP0C IBIAS IBIAS VTAIL VDDG sg13_lv_pmos w=14u l=0.7u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ its gate current adds to the pin, not to a copy
+XMP1C NCAS IBIAS NCOPY VDDG sg13_lv_pmos w=14u l=0.7u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ same device, so NCOPY sits at VTAIL
 
 * NMOS reference, stacked diodes so that the copy sees the same drain voltage
 XMN1C NCAS NCAS NREF VSS sg13_lv_nmos w=1.4u l=40u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ cascode diode

@@ -66,9 +66,12 @@ XMD D D VDDG VDDG sg13_lv_pmos w=2u l=50u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 XMM X D VDDG VDDG sg13_lv_pmos w=2u l=50u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output stage
-* Two load units at twice the load's current put X 30 mV below D, 0.2 mV of offset at VCM.
-XMP1 VCM X VDDG VDDG sg13_lv_pmos w=2u l=50u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP2 VCM X VDDG VDDG sg13_lv_pmos w=2u l=50u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The driver's flicker is divided by the first stage's gain, so its devices are small. Their
+* channel charge comes from VCM as they turn on, and 600 um2 of driver pulled VCM 57 mV below VSS
+* when the sequence restarted from a half-empty rail. At twice the load's current density X
+* sits near 30 mV below D, which the first stage's gain takes to a fraction of a millivolt.
+XMP1 VCM X VDDG VDDG sg13_lv_pmos w=0.5u l=12.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L of the load, at a sixteenth of its area
+XMP2 VCM X VDDG VDDG sg13_lv_pmos w=0.5u l=12.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS1 VCM NB S1 VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units of the bias line
 XMS2 S1 NB VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 VCM NB S3 VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -87,7 +90,7 @@ XMBS1 NBB NB NBS VSS sg13_lv_nmos w=12u l=25u ng=12 as=2.2p ad=2.2p ps=28u pd=28
 XMBS2 NBS NB VSS VSS sg13_lv_nmos w=12u l=25u ng=12 as=2.2p ad=2.2p ps=28u pd=28u
 XMSP1 PB1 BSTB VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSP2 PB2 BSTB PB1 VDDG sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPB VCM X PB2 VDDG sg13_lv_pmos w=12u l=50u ng=6 as=2.4p ad=2.4p ps=28u pd=28u $ six driver units as fingers of 2u
+XMPB VCM X PB2 VDDG sg13_lv_pmos w=3u l=12.5u ng=6 as=0.6p ad=0.6p ps=8u pd=8u $ six driver units as fingers of 0.5u
 
 * Miller compensation
 * Rz near 1/gm2 of the normal mode cancels the right-half-plane zero. In boost gm2 is four

@@ -392,10 +392,11 @@ the drawn cells extracted and every other block from its schematic.
        follows the supply, and the fixed line and the follower's current source follow it.
        With an ideal IBIAS sink the rejection is 72.8 dB at slow_cold.
      - minor: the 40 dB row is met at every corner.
-     - Open: bias_reference, split out of bias_tree for the programmable cutoff, gives the
-       IBIAS pin room for a cascoded sink at the lowest supply, and the datasheet states the
-       pin's voltage and the sink's output resistance that the rejection needs.
-     - Open: the psrr_50hz row at slow_cold, aimed at 50 dB again with the bench's sink.
+     - The cascode diode on the pin and its copy are 14 um by 0.7 um (W/L 20), so their Vsg
+       is small and the pin sits 0.37 V above VSS at slow_cold and 1.08 V. The datasheet gives the
+       pin's range and the sink it needs.
+     - The ibias_sink_headroom row (the bias bench's sink headroom, at least 0 mV at every
+       corner and both supply ends) and the psrr_50hz row.
    * - R42
      - The supply-drop record stepped by up to 100 us, more than half a clock period, so the
        co-simulated sequencer missed clock edges; a 2 s wake-up record made that way stayed in
@@ -403,3 +404,85 @@ the drawn cells extracted and every other block from its schematic.
      - serious, for the records outside CI
      - Both long records step by at most 14 us, and the supply-drop record was made again.
      - make supply-drop and make wakeup-long, whose tables name their runs.
+
+Review of the thin-oxide reference
+----------------------------------
+
+The reference of commit 7a9ad8a broke the specification's device set, and the plan's review of
+the step that replaces it found R48 to R51 by reading. Each fix below was then built and run
+with ``signoff sim`` at the five locked corners (schematic buffer, drawn cells extracted), and
+``doc/failures.rst`` keeps the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - The mid-rail buffer held REF with three sg13_hv_nmos and two sg13_hv_pmos, outside the
+       specification's device set. Swapped for sg13_lv, its pair leaked 201 pA from REF at
+       fast_hot, and REF sat 183 mV off DIV.
+     - serious
+     - An NMOS pair wide for its length, whose Vgs stays near 0.1 V at ff and 70 C, with
+       cascodes that hold its drains near REF, and a servoed pseudo-resistor of short units.
+       Every MOS of the cells is sg13_lv.
+     - The device-set unit test (tools/device_set.py, failing on a thick-oxide case in
+       tests/cases), and the psrr_50hz and vss_rejection_50hz rows at every corner.
+   * - R44
+     - REF fell about 0.1 mV when BOOST dropped, 0.98 ms after RELEASE, where no row looked.
+     - minor
+     - The pair's gate is 20 um2, not 800 um2, so the boost's edge couples far less into REF,
+       and the boost adds whole units of the output stage, so X keeps its level when it ends.
+     - The ref_ready and ref_end rows, REF within 0.3 mV of DIV's ON-state value at READY and
+       at the record's end, beside ref_release.
+   * - R45
+     - The pseudo-resistor rectified 50 mV of 50 Hz on VDDA into a 2.2 mV shift of OUT in 6 s at
+       slow_cold, heading for about 2.9 mV.
+     - minor
+     - Measured on the new reference, whose time constant is tens of milliseconds, with the
+       final shift fitted from means over each period.
+     - make ripple-record, its figures in the datasheet.
+   * - R46
+     - READY came 9.64 to 9.67 ms after EN, leaving 3.5% of the 10 ms for the clock.
+     - minor
+     - CHARGE of 120 cycles and SETTLE of 150: READY 302 cycles after the sequence starts,
+       9.3 ms after EN.
+     - The sequencer bench's dwell checks, the ready_margin rows, and the datasheet's clock
+       tolerance.
+   * - R47
+     - No supply rejection away from 50 Hz was given (34.3 dB at 1 Hz and 47.6 dB at 1 kHz at
+       tt on commit 7a9ad8a).
+     - minor
+     - A committed deck sweeps VDDA's rejection from 1 Hz to 1 MHz at the five corners.
+     - make psrr-sweep and doc/plots/psrr_sweep.png.
+   * - R48
+     - A gate on REF small enough for the leakage adds too much flicker at OUT, and the dynamic
+       range stretch is lost near 31 uVrms of output noise at slow_cold.
+     - serious
+     - The gate is sized from the noise (20 um2 a side), and its leakage is cut by its low Vgs
+       and by the cascodes rather than by its area.
+     - The noise rows, VCM's noise printed by the noise bench, and the dynamic range stretch at
+       every corner (model).
+   * - R49
+     - The capacitance per picoamp ignored the spread of R and C over the corners.
+     - serious
+     - The pseudo-resistor's conductance is servoed to 0.35 to 0.57 nS over the corners, and the
+       offset is measured at each corner, not sized from one.
+     - The ref_leakage_offset row (within 0.2 mV at every corner) and the supply-rejection rows.
+   * - R50
+     - A large REF capacitor cannot charge within CHARGE, and READY must stay within 9.5 ms.
+     - serious
+     - 36 pF on REF through a divider of 8.1 MOhm, every filtered node bypassed in CHARGE, and
+       CHARGE of 120 cycles.
+     - The ref_release row and the wake-up and ready_margin rows.
+   * - R51
+     - A pseudo-resistor without a servo spans three decades over the corners.
+     - serious
+     - The servo stays, with its replica's drain lifted by a follower so that the replica is
+       saturated at ff and 70 C, where a diode-connected replica sat at 5 mV of Vds.
+     - The reference bench's conductance at every corner and the ref_leakage_offset row.
+

@@ -178,6 +178,93 @@ Bias line's share of OUT's noise above 10%
   which would no longer be the core's tail unit (design review R11), or its own reference leg
   of about 10 nA, beyond the current budget. The row stays open with its best figure.
 
+Reference on sg13_lv devices
+----------------------------
+
+The specification allows sg13_lv devices only, and the reference of commit 7a9ad8a held REF with
+five thick-oxide devices. The attempts below were each run with ``signoff sim`` on the psrr,
+vss_ripple, reference, stability and noise benches at the five locked corners (schematic buffer,
+drawn cells extracted), on a version of the cell that was not committed unless its commit is
+named. Together they are the trade that the architecture asks for: the highest rejection at
+50 Hz that thin oxide gives with every binding row met. The unfiltered ratio, with REF tied to
+DIV, is the floor: 9.7 to 10.1 dB at 50 Hz on VDDA and on VSS.
+
+Thick-oxide devices swapped for thin oxide
+  The cell of commit 7a9ad8a with its five devices made sg13_lv. The 800 um2 PMOS pair leaked
+  201 pA from REF at fast_hot, and REF sat 183 mV above DIV there and 180 mV below it at
+  slow_cold, through a pseudo-resistor of 18 pS to 1.5 nS. The rejection at 50 Hz was 12.8 dB
+  at fast_hot, the output noise 35.1 uVrms at tt, and the vss_ripple operating point failed at
+  slow_cold. Cause: a thin PMOS gate leaks 0.86 pA/um2 at ff and 70 C, and the filter's
+  resistance was sized for femtoamps. Fix: an NMOS pair, sized below.
+
+NMOS pair whose drains sit at the mirror
+  An NMOS pair of 20 um2 a side on a PMOS mirror, a diode-connected replica and 30 pF. REF
+  leaked -1.7 pA at fast_hot, and the pseudo-resistor spread from 0.10 nS (slow_cold) to
+  29.5 nS (fast_hot_wcs). The rejection was 10.7 dB at fast_hot and 36.5 dB at slow_cold.
+  Cause: the channel current of a thin gate falls steeply with Vgs, so a wide pair at 0.1 V
+  leaks little there, but its drain overlap leaks the other way in proportion to W and steeply
+  with the drain's height above the gate, here 0.45 V. The replica at 0.1 nA and W/L 10 sat
+  near zero Vgs at ff and 70 C, far from saturation. Fix: cascodes hold the pair's drains near
+  REF, and the replica and pseudo-resistor are narrow long units.
+
+Cascode gate from VCM
+  The cascodes' gate was first a diode above VCM. The operating point then failed in the
+  stability bench's release state at slow_hot (gmin and source stepping and the transient
+  start all failed), and one variant settled with VCM at 0.77 V. The diode closes a second loop
+  from the output into the first stage. Fix: the diode stands on TAIL, which follows REF, and
+  its current is one of the tail's units.
+
+Replica out of saturation at ff and 70 C
+  With two pseudo-resistor units in series and twelve diode-connected replica units, the
+  rejection was 31.9 dB at fast_hot and 31.3 dB at slow_cold, and the pseudo-resistor read
+  1.55 nS at fast_hot against 0.22 nS at tt. Each replica unit at 8 pA had a Vds of only 4.6 mV
+  at fast_hot, because a long sg13_lv NMOS at picoamps sits near zero Vgs there, so its
+  conductance came out seven times the servo's aim. Fix: a follower lifts the replica's drain
+  one Vgs above its gate, so every replica unit stays saturated and the conductance follows
+  the replica's current: 0.35 to 0.57 nS over the five corners.
+
+Pseudo-resistor's own gate current
+  With the follower and units of 0.15 um by 33 um, REF sat 0.25 mV above DIV at fast_hot_wcs,
+  over the 0.2 mV share of the leakage. The units' channel current at their own Vgs flows out
+  of both ends, and over their conductance it grows as L squared. Fix: units of 0.15 um by 8 um,
+  which leave at most 0.105 mV at every corner (reference bench).
+
+Buffer's own supply rejection
+  With REF filtered to -44 dB at tt, VCM still moved 32 dB below VDDA there. With Miller
+  compensation into X, X follows VCM above the dominant pole, so the PMOS driver's Vsg carries
+  the supply's ripple and only the loop gain at 50 Hz (about 70) holds it. Returning Cc to the
+  cascode's source instead left the buffer unstable (-61 degrees at tt). Fix: Cc of 6 pF with
+  Rz of 7 MOhm, which doubles the loop gain at 50 Hz and keeps at least 64 degrees in normal
+  mode. The buffer's error and REF's filtered ripple are then of similar size and near opposite
+  phase at 50 Hz, so they partly cancel.
+
+  The result, with five replica units and the IBIAS pin of the note on it (bias chain), as committed: at least 45.2 dB on
+  VDDA and 45.4 dB on VSS at the five corners, 50.5 dB or more at the five crossings of
+  ``records/records.toml``, and 42.96 to 49.94 dB over six mismatch samples at slow_cold and
+  fast_hot. Two RC sections, the architecture's other candidate, were not built, since the
+  single section met the 40 dB aim within REF's area and CHARGE's time.
+
+VCM dipping 18 mV as BOOST fell
+  With a boost of 1 uA from a wide NMOS sink and a wide PMOS driver, the wake-up at tt took
+  7.19 ms against 4.99 ms before, and OUT sat 2.3 mV low for 2 ms after the boost's end. VCM
+  dipped 17.7 mV when BOOST fell, and IN followed it through the front end. The two devices were
+  not units of the normal stage, so X sat 52 mV higher in boost than in normal mode, and the
+  stage took tens of microseconds to move it back. Fix: the boost adds whole units, twelve of
+  the sink and six of the driver as fingers, so X keeps its level. The wake-up at tt is then
+  5.28 ms (wakeup bench at tt, CHARGE of 80 cycles).
+
+Operating point with a boost of parallel units
+  The same boost drawn as 24 separate sink devices and 6 driver devices made the stability
+  bench's operating point fail at tt in charge mode and at slow_cold in normal mode. The same
+  units as two multi-finger devices converge at every corner.
+
+REF short of its level at RELEASE with 36 pF
+  With CHARGE at 80 cycles REF was 0.51 mV short of DIV at RELEASE at fast_hot_wcs and
+  0.12 mV at tt, and the wake-up at slow_cold failed its end check. REF's 36 pF charges through
+  the divider's 8.1 MOhm. Fix: CHARGE of 120 cycles and SETTLE of 150, so READY still comes
+  302 cycles after the sequence starts, 9.3 ms after EN. REF is then within 0.09 mV of DIV at
+  RELEASE at every corner (wakeup bench).
+
 Switch bank and follower
 ------------------------
 
@@ -348,6 +435,32 @@ Operating point with small cascodes in the bench mirror
   With 50 um2 cascodes (1 um by 50 um) in the bench's mirror, the ac bench at tt stopped with
   "Transient op failed, timestep too small" after gmin and source stepping had failed. Fix:
   cascodes of 1.4 um by 70 um, which converge at every corner.
+
+IBIAS pin too low for a cascoded sink at slow_cold
+  The pin is the gate and drain of the cascode diode XMP0C under the tail line's diode, so it
+  sat two PMOS Vsg below VDDG, 0.232 V above VSS at slow_cold. The bench's cascoded sink keeps
+  about 0.2 V across its bottom device, which left its cascode 34 mV, and the sink's headroom
+  (the smaller Vds less 4 UT) was -60.2 mV there and 17.4 mV at slow_hot, both at 1.08 V. IBIAS
+  then followed the supply into the fixed line and the follower's current source, and OUT
+  rejected VDDA by 45.7 dB at 50 Hz and 32.8 dB at 1 kHz at slow_cold. Cause: XMP0C and XMP1C
+  were tail units, 2 um by 20 um (W/L 0.1), at a Vsg of 0.47 V there with body effect. Fix:
+  both are 14 um by 0.7 um in two fingers (W/L 20), at 0.33 V. The pin sits at 0.373 V at
+  slow_cold, the headroom is 61.7 mV there and at least 24.8 mV at every corner and both supply
+  ends (fast_hot, where the bottom device sets it and the pin does not), NCOPY stays within
+  1.1 mV of VTAIL, and, with the thick-oxide mid-rail buffer of commit 7a9ad8a, the rejection at
+  slow_cold is 68.9 dB at 50 Hz and 47.0 dB at 1 kHz. The
+  cutoff moved by at most 0.5 Hz (91.4 to 91.9 Hz at slow_cold). The wider devices' drain
+  junction and gate-drain overlap put tens of picoamps into NCAS at ff and 70 C that move with
+  the supply, so the rejection at 50 Hz fell from 58.4 to 56.4 dB at fast_hot and from 60.2 to
+  58.8 dB at fast_hot_wcs. 20 um by 1 um left 65.2 mV at slow_cold but 55.5 dB at fast_hot, and
+  its transconductor run of the model bench lost its operating point at slow_cold in the fault
+  copy of ``signoff run``; 10 um by 1 um kept 57.1 dB but left only 46 mV. Figures from
+  ``signoff sim signoff/fusedlowpass.toml bias psrr ac`` at the five locked corners, bias at
+  1.08 and 1.32 V, drawn cells extracted, before and after the change, and from the same psrr
+  decks run again by hand at 1 kHz. The bias bench at the crossings of ``records/records.toml``
+  (``signoff sim records/records.toml bias``) gives at least 61.7 mV (ss at 0 C and 1.08 V),
+  against -60.2 mV before. The ibias_sink_headroom row now holds the headroom at every corner,
+  at 1.08 and 1.32 V.
 
 Slope factor step
   The bias bench first took its step of O from a dc sweep from 0.3995 to 0.4005 V. At

@@ -23,16 +23,24 @@ w0 = Gm / sqrt(C1 C2) and Q = 0.707.
 
 Every current comes from the IBIAS pin, a PTAT current that the chip's reference sinks from a PMOS
 diode in the bias tree. Each tail is four copies of the same 2 um by 20 um PMOS unit as the diode,
-so the cutoff follows IBIAS and holds over temperature. A two-stage Miller buffer drives VCM from
-REF, a third of VDDA taken by a divider of matched resistors and filtered below 0.1 Hz by a
-pseudo-resistor and 14 pF to VSS, so VCM keeps its DC level with the supply while ripple on VDDA at
-50 Hz does not reach it, and ripple on VSS moves VCM, IN and OUT together. A bypass across the
-filter brings REF to the divider's level during CHARGE. The new reference and its buffer draw 12.9
-nA more than the unfiltered VDDA/3 before them (274.6 nW against 259.1 nW at tt, power bench of
-.ci/run on commits 3e37a8a and f1b90b7, drawn cells extracted), and no part of the reference biases
-itself, so it needs no start-up circuit. A PMOS source follower drives OUT, and the switch bank
-gates every branch off in power-down. The quad and the bias mirror are drawn common-centroid and
-simulated from their extracted layout.
+so the cutoff follows IBIAS and holds over temperature. Every MOS of the macro is an sg13_lv
+device, and every capacitor a cap_cmim.
+
+A two-stage Miller buffer drives VCM from REF, a third of VDDA taken by a divider of matched
+resistors and filtered by a pseudo-resistor into 36 pF, so VCM keeps its DC level with the supply
+while ripple at 50 Hz is held off it. Thin oxide leaks, so the filter is built around its leakage.
+The buffer's input pair is NMOS, wide for its length, so its Vgs stays near 0.1 V at ff and 70 C,
+where a thin gate's channel current is small, and cascodes hold the pair's drains near REF, since
+the drain overlap of a thin gate leaks steeply with the drain's height above it. The
+pseudo-resistor is two short units in series, whose gate a replica on DIV sets, so its
+conductance follows the replica's current over the corners (0.35 to 0.57 nS, a pole near 2 Hz).
+Any current that the gates leave on REF crosses that conductance, and the units are short because
+their own gate current over their conductance grows as the square of their length. A bypass brings
+REF to the divider's level during CHARGE. The reference and its buffer draw less than 15 nA more
+than the unfiltered VDDA/3 of commit dc1406e (power bench, in the run that the tables name), and
+no part of them biases itself, so they need no start-up circuit. A PMOS source follower drives
+OUT, and the switch bank gates every branch off in power-down. The quad and the bias mirror are
+drawn common-centroid and simulated from their extracted layout.
 
 .. code-block:: text
 
@@ -44,7 +52,7 @@ simulated from their extracted layout.
     EN, CLK ► wake_sequencer (VDDD)                       C1 = 295 pF, C2 = 148 pF
                 └──► READY                                  ▲ precharge of VA, VO (CHARGE only)
                                            precharge_buffer ┘◄── IN (gated copy, no DC current)
-                                             midrail_buffer ───► VCM (VDDA/3, filtered below 0.1 Hz)
+                                             midrail_buffer ───► VCM (VDDA/3, filtered near 2 Hz)
     IN (from VCM through 100 kOhm) ──► biquad_core
 
 Pins
@@ -65,9 +73,9 @@ Pins
    * - IBIAS
      - input
      - PTAT bias current, 10 nA at 27 C (10 nA x T / 300.15 K), sunk by the chip's reference
-       from a PMOS diode inside the macro; the pin sits about two Vsg below VDDA, 0.23 V
-       above VSS at slow_cold and 0.48 V at tt (operating point of the psrr deck of .ci/run
-       on commit 11ab1b2, drawn cells extracted)
+       from a PMOS diode inside the macro; the pin sits two Vsg below VDDA, 0.37 V above VSS
+       at slow_cold and 1.08 V, 0.52 to 0.76 V at tt and up to 0.95 V at fast_hot and 1.32 V
+       (bias bench, in the run that the tables name, drawn cells extracted)
    * - IN
      - input
      - filter input, DC within 100 mV of VCM, from a source of up to 100 kOhm
@@ -77,8 +85,8 @@ Pins
        (OUT sits 267 mV above VCM at tt, power bench of the run that the tables name)
    * - VCM
      - output
-     - mid-rail reference for the front end, VDDA/3 at DC and filtered below 0.1 Hz, so it
-       does not follow supply ripple in the band; no DC load
+     - mid-rail reference for the front end, VDDA/3 at DC and filtered by a pole near 2 Hz, so
+       50 Hz ripple on either supply is held off it; no DC load
    * - BIAS_ON, RELEASE, BOOST
      - input
      - controls from the sequencer at VDDD levels, all low in power-down
@@ -112,7 +120,7 @@ Operation
      - 0
      - 1
      - 0
-     - 80 (2.44 ms)
+     - 120 (3.66 ms)
      - bias on; the precharge buffer copies IN onto VA and VO through the gates, XC2 charges C2
        to the core's own offset, the bypass across the reference's filter brings REF to the
        divider's level, and the boosted mid-rail buffer brings up VCM
@@ -129,7 +137,7 @@ Operation
      - 1
      - 0
      - 0
-     - 202 (6.16 ms)
+     - 150 (4.58 ms)
      - normal operation, READY held back
    * - ON
      - 1
@@ -140,7 +148,9 @@ Operation
      - normal operation
 
 EN low returns the sequencer to OFF on the next clock edge from any state, and reset lands in
-OFF. READY rises 314 cycles (9.58 ms) after the sequence starts, 9.64 to 9.67 ms after EN rises.
+OFF. READY rises 302 cycles (9.22 ms) after the sequence starts, 9.28 to 9.31 ms after EN rises,
+since the sequence starts on the third clock edge after EN. READY therefore stays within 10 ms for a
+clock up to 7 % slow. A fast clock shortens CHARGE and SETTLE alike; only the nominal clock was run.
 
 Sequencer interface
 -------------------
@@ -171,12 +181,14 @@ Interface rules
   settled within 1 mV in every wake-up run of the sign-off (table below), and the 2 s records
   of the wake-up keep OUT within 1 mV of the ON state's DC solve after READY (Records outside
   CI).
-* The supply rejection rests on IBIAS not moving with the supply. At slow_cold the pin sits 0.23 V
-  above VSS, where the bench's cascoded NMOS sink leaves saturation and its current moves by about
-  18 % per volt of VDDA (inferred from VPFIX's tracking in the run by hand that R41 of the design
-  review describes), which costs 27 dB of rejection at that corner. The output follower's current
-  source turns a relative change of IBIAS into about n U_T (30 mV) times as much on OUT, so, by that
-  estimate, a sink that moves by less than 3 % per volt keeps this path 60 dB down.
+* The supply rejection rests on IBIAS not moving with the supply. The chip's reference must sink
+  10 nA x T / 300.15 K and stay saturated with 0.37 V across it, the pin's lowest level. A
+  cascoded NMOS sink of sg13_lv devices like the bench's (2 um by 100 um bottom devices under
+  1.4 um by 70 um cascodes, both W/L near 1/50) keeps each device at least 24.8 mV beyond 4 U_T at
+  every corner and both supply ends (ibias_sink_headroom row), and its current then moves by about
+  0.3 % per volt of the pin at slow_cold. The output follower's current source turns a relative
+  change of IBIAS into about n U_T (30 mV) times as much on OUT, so a sink that moves by less than
+  3 % per volt keeps this path 60 dB down.
 * The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
   and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
   ``--at input_offset=-0.1,-0.05,0.05,0.1`` (``signoff sim`` on commit 3e37a8a, drawn cells
@@ -341,12 +353,12 @@ Area
    * - cap_cmim plates of 128.1 um by 128.1 um (C1 twelve, C2 six)
      - 18
      - 295374
-   * - cap_cmim of REF's filter, 96.6 um by 96.6 um (14 pF)
+   * - cap_cmim of REF's filter, 155 um by 155 um (36 pF)
      - 1
-     - 9332
-   * - cap_cmim of the mid-rail buffer's compensation, 89.4 um by 89.4 um (12 pF)
+     - 24025
+   * - cap_cmim of the mid-rail buffer's compensation, 63.2 um by 63.2 um (6 pF)
      - 1
-     - 7992
+     - 3994
    * - cap_cmim on the gated rail, 115 um by 115 um (20 pF)
      - 1
      - 13225

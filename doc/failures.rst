@@ -244,6 +244,16 @@ Buffer's own supply rejection
   fast_hot. Two RC sections, the architecture's other candidate, were not built, since the
   single section met the 40 dB aim within REF's area and CHARGE's time.
 
+Operating point of REF at a crossing with mismatch
+  With the two-unit pseudo-resistor, sample 8 of the ac bench's 20 at ss, 1.32 V, 0 C, passives
+  bcs found no operating point (gmin and source stepping and the transient start all failed),
+  in the first .ci/run of the thin-oxide reference. REF's only DC path is the pseudo-resistor's
+  0.4 nS, whose gate a servo at 0.1 nA sets, and the steps from zero did not find it. A single
+  unit, or an initial guess for REF, solved the same sample. Fix: the shared ON-state include of
+  the benches gives REF a nodeset at a third of the supply, which the solver releases once it
+  has converged. All 20 samples then solve (``signoff sim ... ac --corner slow_hot --at
+  vdd=1.32 --at temp=0 --samples 20``).
+
 VCM dipping 18 mV as BOOST fell
   With a boost of 1 uA from a wide NMOS sink and a wide PMOS driver, the wake-up at tt took
   7.19 ms against 4.99 ms before, and OUT sat 2.3 mV low for 2 ms after the boost's end. VCM

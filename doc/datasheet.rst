@@ -226,27 +226,33 @@ a bench that does not run at that corner.
 
 .. include:: characteristics.rst
 
-VCM is a third of VDDA at DC, but REF, which the buffer follows, is filtered below 0.1 Hz, so 50 Hz
-on VDDA reaches VCM, and through the front end IN, 64.7 dB down at slow_cold (psrr deck of .ci/run
-on commit 11ab1b2, run again by hand with VCM printed, drawn cells extracted). The rejection of OUT
-is 71.4 dB at tt and at least 45.7 dB (slow_cold) at every corner, against the 40 dB row (psrr
-bench, in the run that the tables name, drawn cells extracted). At slow_cold OUT moves against the
-core's output through the output follower's current source, because the bench's IBIAS sink there
-leaves saturation and IBIAS follows the supply (design review, R41). With an ideal sink the
-rejection at slow_cold is 72.8 dB (the same deck with the bench's sink replaced by an ideal current
-source, run by hand and not committed, drawn cells extracted). Ripple on VSS against the bench's
-ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT against
-VSS rejects it by at least 59.7 dB (fast_hot, vss_ripple bench, in the run that the tables name,
-drawn cells extracted).
+VCM is a third of VDDA at DC, and 50 Hz on either supply reaches it along two paths of about
+the same size. REF's filter passes the divider's ripple 35 to 41 dB below VDDA over the corners,
+and the buffer's own error, its loop gain at 50 Hz against the ripple on its PMOS driver, is 36
+to 39 dB below VDDA. The two are near opposite phase at 50 Hz, since the filter's residue falls
+with frequency and the buffer's error grows with it, so VCM moves 45.3 dB (fast_hot) to 64.2 dB
+(slow_hot) below VDDA (psrr decks of the run that the tables name, run again by hand with REF and
+VCM printed, drawn cells extracted). Both paths follow IBIAS and the ratio of two cap_cmim, so the
+cancellation holds over the corners, the crossings and mismatch: OUT rejects VDDA by at least
+45.3 dB at the five corners (psrr bench, in the run that the tables name), by at least 50.5 dB at
+the five crossings of the records and by 42.96 to 49.94 dB over six mismatch samples at slow_cold
+and fast_hot (``signoff sim`` of the psrr bench, drawn cells extracted). Ripple on VSS against the
+bench's ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
+against VSS rejects it by at least 45.4 dB (slow_cold, vss_ripple bench, in the run that the
+tables name). The rejection falls away from 50 Hz: below REF's pole near 2 Hz VCM follows a third
+of VDDA, and above the buffer's crossover of a few kilohertz VCM follows VDDA nearly one to one
+(Supply rejection over frequency, below). The thick-oxide reference of commit 7a9ad8a gave 45.7 dB
+at slow_cold and 71.4 dB at tt, with devices outside the specification's set.
 
 The noise bench's post script splits the output noise power by block and device kind. At tt, in the
-run that the tables name (drawn cells extracted), the core's PMOS pairs give about 34 %, its NMOS
-mirror stacks 13 %, the bias tree 34 % (mostly the PMOS diodes on VTAIL and VPFIX), the mid-rail
-buffer 9 % (under 0.01 % from its resistor divider, which REF's filter removes), the output follower
-4 % and the bench's IBIAS mirror 6 %. Flicker noise makes up 33 % of the total. VCM's own noise
-reaches OUT at 5.2 to 8.3 uVrms over the corners and the fixed bias line carries 32 to 36 % of the
-output noise power, against the stretch budgets of 5 uVrms and 10 %, which stay open with three
-recorded attempts (design failures).
+run that the tables name (drawn cells extracted), the core's PMOS pairs give about 23 %, its NMOS
+mirror stacks 9 %, the bias tree 20 % (mostly the PMOS diodes on VTAIL and VPFIX), the mid-rail
+buffer 42 % (33 % from its NMOS devices, the pseudo-resistor's thermal noise into REF's 36 pF and
+the pair's flicker), the output follower 3 % and the bench's IBIAS mirror 4 %. Flicker noise makes
+up 41 % of the total. VCM's own noise reaches OUT at 15.4 to 18.3 uVrms over the corners, about
+three times the stretch budget of 5 uVrms, because REF's 36 pF alone carries 10.7 uVrms of kT/C
+at 27 C, most of it above REF's pole. The fixed bias line carries 19 to 21 % of the output noise
+power against the stretch budget of 10 %. Both stay open (design failures).
 
 Curves
 ------
@@ -326,14 +332,14 @@ buffer costs nothing in the ON state, since its tail is open there. Its own offs
 0.7 mV over 0.26 to 0.56 V at its input (dc run of the buffer alone, fast_hot_wcs and slow_cold,
 schematic).
 
-REF is charged during CHARGE through the bypass across its filter, from the divider's
-Thevenin resistance of 12 MOhm, so it starts RELEASE within 0.03 mV of the ON state's DC value
-at every corner (ref_release row, in the run that the tables name, drawn cells extracted).
-CHARGE is 80 cycles for that charge. SETTLE (202 cycles) was set from the slowest wake-up seen
-while the bias chain was being repaired, and READY now leads the slowest sample by 3.48 ms in
-that run. The characteristics give the wake-up and READY's lead at
-each corner, over mismatch and with the input off VCM, each judged against a DC solve of the ON
-state rather than the record's end.
+REF is charged during CHARGE through the bypass across its filter, from the divider's Thevenin
+resistance of 8.1 MOhm, so it starts RELEASE within 0.085 mV of the ON state's DC value of DIV at
+every corner, and it stays within 0.084 mV at READY and at the record's end (ref_release, ref_ready
+and ref_end rows, in the run that the tables name, drawn cells extracted). CHARGE is 120 cycles
+for that charge. SETTLE is 150 cycles, so READY comes 9.3 ms after EN and leads the slowest
+mismatch sample's settled output by 2.45 ms in that run. The characteristics give the wake-up and
+READY's lead at each corner, over mismatch and with the input off VCM, each judged against a DC
+solve of the ON state rather than the record's end.
 
 Area
 ----

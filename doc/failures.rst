@@ -238,21 +238,26 @@ Buffer's own supply rejection
   mode. The buffer's error and REF's filtered ripple are then of similar size and near opposite
   phase at 50 Hz, so they partly cancel.
 
-  The result, with five replica units and the IBIAS pin of the note on it (bias chain), as committed: at least 45.2 dB on
-  VDDA and 45.4 dB on VSS at the five corners, 50.5 dB or more at the five crossings of
-  ``records/records.toml``, and 42.96 to 49.94 dB over six mismatch samples at slow_cold and
-  fast_hot. Two RC sections, the architecture's other candidate, were not built, since the
+  The result, with five replica units, the small output stage of the note on VCM's dip below and
+  the IBIAS pin of the bias chain's note, as committed: at least 45.3 dB on VDDA and 45.4 dB on VSS
+  at the five corners (.ci/run), 50.6 dB or more at the five crossings of ``records/records.toml``,
+  and 42.99 to 50.35 dB on VDDA and 43.10 to 50.24 dB on VSS over six mismatch samples at
+  slow_cold and fast_hot (``signoff sim``). Two RC sections, the architecture's other candidate, were not built, since the
   single section met the 40 dB aim within REF's area and CHARGE's time.
 
 Operating point of REF at a crossing with mismatch
   With the two-unit pseudo-resistor, sample 8 of the ac bench's 20 at ss, 1.32 V, 0 C, passives
-  bcs found no operating point (gmin and source stepping and the transient start all failed),
-  in the first .ci/run of the thin-oxide reference. REF's only DC path is the pseudo-resistor's
-  0.4 nS, whose gate a servo at 0.1 nA sets, and the steps from zero did not find it. A single
-  unit, or an initial guess for REF, solved the same sample. Fix: the shared ON-state include of
-  the benches gives REF a nodeset at a third of the supply, which the solver releases once it
-  has converged. All 20 samples then solve (``signoff sim ... ac --corner slow_hot --at
-  vdd=1.32 --at temp=0 --samples 20``).
+  bcs found no operating point (dynamic and true gmin stepping, source stepping and the transient
+  start all failed), in the first .ci/run of the thin-oxide reference. REF's only DC path is the
+  pseudo-resistor's 0.4 nS, whose gate a servo at 0.1 nA sets. A nodeset of REF at a third of
+  the supply solved that sample, but then samples 14 and 9 of the offset bench at tt failed in the
+  same way, with REF alone or with VCM too, and more iterations (itl1 500) or more steps
+  (gminsteps and srcsteps 50) did not help. Cause: dynamic gmin stepping lowers gmin tenfold at
+  each step, from 1e-3 S to the 1e-15 S that the configuration sets, and REF's solution jumps
+  where gmin passes its own conductance. Fix: the configuration steps gmin by three instead of
+  ten (gminfactor 3), which eases no tolerance and adds no guess. The three failing samples then
+  solve, and so do all 20 samples of the offset bench at tt, all 20 of the ac bench at that
+  crossing and all 80 at the four other corners (``signoff sim`` with ``--samples 20``).
 
 VCM dipping 18 mV as BOOST fell
   With a boost of 1 uA from a wide NMOS sink and a wide PMOS driver, the wake-up at tt took

@@ -16,7 +16,3 @@ XCL OUT 0 cap_cmim w=25.8u l=25.8u
 * input from VCM through the front end's 100 kOhm
 EREF NREF 0 VCM 0 1
 RIN NS IN 100k
-
-* REF's only DC path is the pseudo-resistor's 0.4 nS, and at ss, 1.32 V, 0 C one mismatch sample
-* of the ac bench found no operating point from zero, so the solve starts REF at its divider's level.
-.nodeset v(xdut.xbuf.ref)={vdd/3}

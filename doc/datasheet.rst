@@ -234,9 +234,9 @@ with frequency and the buffer's error grows with it, so VCM moves 45.3 dB (fast_
 (slow_hot) below VDDA (psrr decks of the run that the tables name, run again by hand with REF and
 VCM printed, drawn cells extracted). Both paths follow IBIAS and the ratio of two cap_cmim, so the
 cancellation holds over the corners, the crossings and mismatch: OUT rejects VDDA by at least
-45.3 dB at the five corners (psrr bench, in the run that the tables name), by at least 50.5 dB at
-the five crossings of the records and by 42.96 to 49.94 dB over six mismatch samples at slow_cold
-and fast_hot (``signoff sim`` of the psrr bench, drawn cells extracted). Ripple on VSS against the
+45.3 dB at the five corners (psrr bench, in the run that the tables name), by at least 50.6 dB at
+the five crossings of the records and by 42.99 to 50.35 dB over six mismatch samples at slow_cold
+and fast_hot (``signoff sim`` of the psrr bench on commit d242f97, drawn cells extracted). Ripple on VSS against the
 bench's ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
 against VSS rejects it by at least 45.4 dB (slow_cold, vss_ripple bench, in the run that the
 tables name). The rejection falls away from 50 Hz: below REF's pole near 2 Hz VCM follows a third
@@ -292,9 +292,11 @@ A Verilog-A model of the filter, four tanh transconductors with C1, C2 and the o
 stands in for the transistors where a run would be too long. The model bench fits its parameters at
 each corner from block runs of the transistor cells (drawn cells extracted), and its cutoff stays
 within the table's figure of the transistors' at the same corner. The dynamic range in the table is
-the model's output at 1 % THD over its output noise. The model's output noise is 4 to 6 % under the
-transistors' at every corner (the model's noise from the model bench against the extracted noise
-bench, both in the run that the tables name), so its dynamic range reads up to 0.5 dB high. The
+the model's output at 1 % THD over its output noise. The model's output noise is 2.0 to 2.6 % under
+the transistors' at every corner (the model's noise from the model bench against the extracted noise
+bench, both in the run that the tables name), so its dynamic range reads up to 0.2 dB high. The
+amplitude sweep and the ECG record below were made on commit f218466, with the thick-oxide
+reference, and have not been made again. The
 model's own document gives the equations, the fit and every fitted parameter.
 
 .. figure:: plots/thd_amplitude.png
@@ -466,15 +468,56 @@ cover.
 Records outside CI
 ------------------
 
-The records below follow up findings R29 to R32 of the design review. They come from make targets
-that a designer runs (``make ibias-tolerance``, ``make supply-drop``, ``make overload`` and ``make
-wakeup-long``), and ``make check`` runs none of them. Every figure here was made by those targets on
-the filtered reference, at the commit that each table names, with scp_transconductor and bias_mirror
-from their extracted layout (capacitance only) and every other block from its schematic, as the
-sign-off configuration simulates them. Those commits differ from the one that the characteristics
-name in documents, tools, the Verilog-A model and the logic bench's model of the macro, not in any
-circuit or ngspice deck. Each target prints its table in the form given here through
-``tools/record_tables.py``, and fails when a run printed no figure.
+The records below follow up findings R29 to R32, R45 and R47 of the design review. They come from
+make targets that a designer runs (``make ibias-tolerance``, ``make supply-drop``, ``make overload``,
+``make wakeup-long``, ``make psrr-sweep`` and ``make ripple-record``), and ``make check`` runs none
+of them. Every figure here was made by those targets on the thin-oxide reference, on commit
+d242f97 (its work tree held changes to documents and to signoff/pending only, so the tables read
+``d242f97-dirty``), with scp_transconductor and bias_mirror from their extracted layout
+(capacitance only) and every other block from its schematic, as the sign-off configuration
+simulates them. That commit differs from the one that the characteristics name in documents only.
+Each target prints its table in the form given here through ``tools/record_tables.py``, and fails
+when a run printed no figure.
+
+Supply rejection over frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make psrr-sweep`` sweeps VDDA's rejection at OUT from 1 Hz to 1 MHz in the static ON state, input
+at VCM, at the five corners, and draws the curves below.
+
+.. figure:: plots/psrr_sweep.png
+
+   Rejection of VDDA at OUT, against VSS and against VCM (``make psrr-sweep``)
+
+OUT against VSS rejects VDDA by 40.7 dB or more at 60 Hz (slow_cold), 36.0 dB or more at 100 Hz
+and at least 21.6 dB anywhere from 10 to 250 Hz (fast_hot), because the notch that the two paths
+of the reference make lies between 40 and 60 Hz. Below REF's pole VCM follows a third of VDDA,
+so the rejection falls to 10.1 to 11.4 dB at 1 Hz, against 29.6 to 37.4 dB with the thick-oxide
+reference of commit 7a9ad8a. A supply for the macro must therefore keep its ripple below a few
+hertz small, or filter it. Above the band OUT against VSS stays near 40 dB up to 1 MHz (41 to
+42 dB at 1 MHz), since the filter no longer passes VCM. OUT against VCM, which an ADC referred to
+VCM sees, falls from about 45 dB in the band's low end to 11.5 to 13.4 dB at 1 kHz and to
+between -7.0 and -1.8 dB near 150 kHz, because above the buffer's crossover the PMOS driver's Vsg
+carries VDDA's ripple onto VCM. A front end and ADC referred to VCM need VDDA quiet from about
+1 kHz to a few hundred kilohertz; the thick-oxide reference kept OUT against VCM at 30 dB or more
+there.
+
+.. include:: psrr_sweep.rst
+
+DC shift under supply ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ripple-record`` puts 50 mV of 50 Hz on VDDA in the static ON state for 2 s after a ramp of
+one period, at slow_cold and fast_hot_wcs, and compares OUT's mean over each period with the same
+record without ripple. The servoed pseudo-resistor conducts more as DIV rises than as it falls, so
+REF climbs, and VCM, IN and OUT follow it. With REF's pole near 2 Hz the shift settles within the
+record, and the fit of its exponential approach gives the final shift.
+
+.. include:: ripple_record.rst
+
+The final shift is 2.73 mV at slow_cold and 2.06 mV at fast_hot_wcs, with time constants of 0.11
+and 0.07 s, against the 1 mV aimed at (open in signoff/pending). It is a DC shift of the whole
+channel's reference: OUT against VCM moves by less than 0.02 mV.
 
 IBIAS tolerance
 ~~~~~~~~~~~~~~~
@@ -486,7 +529,7 @@ not report the off-nominal points as misses. The table gives the -3 dB cutoff in
 column is the range of IBIAS over which the cutoff holds 80 to 120 Hz at that corner,
 interpolated linearly between the swept points.
 
-.. Printed by tools/record_tables.py from ``make ibias-tolerance`` on commit 64eb822
+.. Printed by tools/record_tables.py from ``make ibias-tolerance`` on commit d242f97-dirty (documents changed only)
    at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
@@ -501,51 +544,52 @@ interpolated linearly between the swept points.
      - 1.2 x IBIAS
      - IBIAS for 80 to 120 Hz (x nominal)
    * - tt
-     - 82.9
-     - 91.8
-     - 100.5
-     - 109.0
-     - 117.3
+     - 83.0
+     - 91.9
+     - 100.6
+     - 109.1
+     - 117.4
      - 0.8 or less to 1.2 or more
    * - slow_cold
-     - 75.7
-     - 83.7
-     - 91.4
-     - 98.9
-     - 106.2
-     - 0.854 to 1.2 or more
+     - 75.9
+     - 84.0
+     - 91.9
+     - 99.6
+     - 107.1
+     - 0.851 to 1.2 or more
    * - fast_hot
-     - 88.7
-     - 98.3
-     - 107.6
-     - 116.8
-     - 125.8
-     - 0.8 or less to 1.136
+     - 88.9
+     - 98.5
+     - 107.8
+     - 117.0
+     - 126.0
+     - 0.8 or less to 1.134
    * - slow_hot
      - 91.9
      - 101.8
-     - 111.5
+     - 111.4
      - 120.8
      - 130.0
      - 0.8 or less to 1.091
    * - fast_hot_wcs
-     - 71.9
-     - 79.7
-     - 87.3
-     - 94.8
-     - 102.0
-     - 0.903 to 1.2 or more
+     - 72.0
+     - 79.8
+     - 87.4
+     - 94.9
+     - 102.1
+     - 0.902 to 1.2 or more
 
-The cutoff holds 80 to 120 Hz at every corner for IBIAS from 0.903 to 1.091 of its nominal,
-which is -9.7 % to +9.1 %. fast_hot_wcs sets the low end and slow_hot the high end, and at
-0.8 x IBIAS the cutoff at fast_hot_wcs is 71.9 Hz. At tt the cutoff moves as IBIAS to the power
+The cutoff holds 80 to 120 Hz at every corner for IBIAS from 0.902 to 1.091 of its nominal,
+which is -9.8 % to +9.1 %. fast_hot_wcs sets the low end and slow_hot the high end, and at
+0.8 x IBIAS the cutoff at fast_hot_wcs is 72.0 Hz. At tt the cutoff moves as IBIAS to the power
 0.87 below nominal and 0.85 above.
 
 The sign-off's cutoff rows also hold slow_hot and fast_hot_wcs at both ends of supply and
 temperature. The ac bench of the records configuration runs those crossings at every corner
 (``signoff sim records/records.toml ac --corner tt,slow_cold,fast_hot,slow_hot,fast_hot_wcs
 --samples 0 --at ibias_scale=0.8,0.9,1,1.1,1.2`` on commit 3e37a8a, drawn cells extracted, the
-bounds interpolated as in the table). There slow_hot at 0 C and 1.32 V brings the high end down
+bounds interpolated as in the table; not run again on the thin-oxide reference, whose cutoffs at
+nominal IBIAS moved by at most 0.5 Hz). There slow_hot at 0 C and 1.32 V brings the high end down
 to 1.070 and fast_hot_wcs at 70 C and 1.08 V holds the low end at 0.903, so over the crossings
 the tolerance is -9.7 % to +7.0 %, and the chip's reference must keep IBIAS within that band of
 its PTAT line over the whole supply and temperature range. All 125 runs solved and gave a
@@ -669,7 +713,7 @@ operating point gives the settled OUT. At 1 ms the input steps 300 mV above or b
 10 us, is held there for 50 ms and returns in 10 us. The recovery is timed from the middle of
 the input's return, and the record runs on for 60 ms after it.
 
-.. Printed by tools/record_tables.py from ``make overload`` on commit a31e7b0
+.. Printed by tools/record_tables.py from ``make overload`` on commit d242f97-dirty (documents changed only)
    at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
@@ -683,59 +727,59 @@ the input's return, and the record runs on for 60 ms after it.
      - Input's return to OUT within 1 mV (ms)
    * - tt
      - -300
-     - 0.6681
+     - 0.6673
      - -299.1
-     - 15.75
+     - 15.74
    * - tt
      - +300
-     - 0.6681
+     - 0.6673
      - +306.0
-     - 16.05
+     - 16.03
    * - slow_cold
      - -300
-     - 0.6949
-     - -291.7
-     - 18.04
+     - 0.6943
+     - -291.5
+     - 17.94
    * - slow_cold
      - +300
-     - 0.6949
+     - 0.6943
      - +307.9
-     - 18.42
+     - 18.31
    * - fast_hot
      - -300
-     - 0.6227
-     - -301.0
-     - 13.58
+     - 0.6240
+     - -301.2
+     - 13.56
    * - fast_hot
      - +300
-     - 0.6227
+     - 0.6240
      - +306.5
-     - 14.27
+     - 14.24
    * - slow_hot
      - -300
-     - 0.6364
+     - 0.6363
      - -281.5
      - 13.22
    * - slow_hot
      - +300
-     - 0.6364
-     - +307.6
+     - 0.6363
+     - +307.7
      - 13.54
    * - fast_hot_wcs
      - -300
-     - 0.5441
-     - -282.5
-     - 16.31
+     - 0.5450
+     - -283.3
+     - 16.32
    * - fast_hot_wcs
      - +300
-     - 0.5441
+     - 0.5450
      - +306.2
-     - 17.56
+     - 17.52
 
-The slowest recovery is 18.4 ms, at slow_cold with the input above VCM, and fast_hot_wcs, the
-corner of the lowest cutoff, takes 17.6 ms. At tt it takes 15.8 and 16.0 ms. For comparison, an
+The slowest recovery is 18.3 ms, at slow_cold with the input above VCM, and fast_hot_wcs, the
+corner of the lowest cutoff, takes 17.5 ms. At tt it takes 15.7 and 16.0 ms. For comparison, an
 ideal second-order Butterworth lowpass at the corner's cutoff needs 11.4 ms at tt, 12.6 ms at
 slow_cold and 13.2 ms at fast_hot_wcs to come within 1 mV of a 300 mV step (computed from its
 step response), so the macro takes 3 to 6 ms longer than a linear filter would. An artefact
-that saturates the front end for 50 ms leaves the channel outside 1 mV for up to 18.4 ms after
+that saturates the front end for 50 ms leaves the channel outside 1 mV for up to 18.3 ms after
 it ends.

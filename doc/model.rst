@@ -70,10 +70,10 @@ and a flicker noise current at O (``white_noise`` and ``flicker_noise``, S = S_w
 and XIN has an independent one of its own at X, since the devices that set the current at X
 are not those at O. The X outputs of the other three go to VSS, where their noise does not
 count. The front end refers its output to VCM, so VCM's own noise rides on IN. The model
-puts it in series with IN ahead of XIN as a voltage noise: white, flicker, and a 1/f^2 part
-(``flicker_noise`` with exponent 2, S = S_w (1 + f_c / f + (f_d / f)^2)), since REF's filter,
-whose pole lies near 0.05 Hz by the schematic's values (0.13 to 0.25 TOhm into 17.5 pF), turns
-the divider's noise into 1/f^2 across the band. The
+puts it in series with IN ahead of XIN as a voltage noise: white, flicker, and the thermal noise
+that REF's filter passes through its pole, S = S_w (1 + f_c / f + k / (1 + (f / f_p)^2)). The pole
+lies near 2 Hz (the pseudo-resistor's 0.35 to 0.57 nS into 36 pF), inside the band, so the model
+makes that part as a white current into an internal node of 1 S and 1 / (2 pi f_p) F. The
 model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
 ``idtmod`` or ``absdelay``.
 
@@ -128,10 +128,11 @@ model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
      - V2/Hz, Hz
      - the follower's output noise and its flicker corner
      - follower .noise
-   * - reference_noise_white, reference_noise_corner, reference_noise_drift
-     - V2/Hz, Hz, Hz
-     - VCM's noise, in series with IN: its white level, its flicker corner, and the frequency at
-       which the 1/f^2 part that REF's filter makes equals the white level
+   * - reference_noise_white, reference_noise_corner, reference_noise_filtered, reference_noise_pole
+     - V2/Hz, Hz, 1, Hz
+     - VCM's noise, in series with IN: its white level, its flicker corner, and the thermal noise
+       that REF's filter passes through its pole, as a multiple of the white level below the pole
+       and the pole's frequency (a white current into 1 S and 1 / (2 pi pole) F inside the model)
      - the transistor macro's .noise of VCM
    * - follower_conductance
      - S
@@ -169,8 +170,9 @@ node voltages are read, never a device inside a drawn cell.
      - a straight line, read at V_ref; white plus flicker
    * - VCM noise
      - the whole transistor macro in the ON state, as in the ac bench; .noise of VCM
-     - white, flicker and 1/f^2, by least squares on the relative error, leaving out any term
-       that the full fit weights below zero
+     - white, flicker and one pole, by least squares on the relative error at each of 241 poles
+       from 0.01 Hz to 1 kHz, leaving out any term that a fit weights below zero, and keeping the
+       pole that fits best
    * - capacitors
      - the XCA plates of biquad_core on one source and the XCB plates on another, ac at 50, 125
        and 200 Hz, with the corner's cap_cmim model

@@ -6,8 +6,9 @@ second-order Butterworth lowpass made of four PMOS source-coupled-pair followers
 subthreshold gm-C biquad, after "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold Lowpass Filter
 for EEG/ECG Recording" (sections II and III). It runs from 1.08 to 1.32 V over 0 to 70 C, takes
 275 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
-output within a few milliseconds. Its VCM is a third of the supply filtered below 0.1 Hz, and
-OUT rejects ripple at 50 Hz on either supply by at least 45 dB (see Results).
+output within a few milliseconds. Every MOS is an sg13_lv device, and a unit test reads every cell
+to keep it so. Its VCM is a third of the supply filtered by a servoed pseudo-resistor into 36 pF,
+and OUT rejects ripple at 50 Hz on either supply by at least 45 dB (see Results).
 
 ## Block diagram
 
@@ -20,7 +21,7 @@ OUT rejects ripple at 50 Hz on either supply by at least 45 dB (see Results).
  EN, CLK ► wake_sequencer (VDDD)                       C1 = 295 pF, C2 = 148 pF
              └──► READY                                  ▲ precharge of VA, VO (CHARGE only)
                                         precharge_buffer ┘◄── IN (gated copy, no DC current)
-                                          midrail_buffer ───► VCM (VDDA/3 filtered below 0.1 Hz, boosted output stage)
+                                          midrail_buffer ───► VCM (VDDA/3 filtered near 2 Hz, boosted output stage)
  IN (from VCM through 100 kOhm) ──► biquad_core
 ```
 
@@ -168,6 +169,8 @@ On a fresh machine of this kind (the tools listed below and the IHP kit in `$PDK
 | `make supply-drop` | drops VDDA for 1 ms with VDDD up and the sequencer in ON, at the five locked corners, and prints the datasheet's recovery table, outside CI |
 | `make overload` | holds the input 300 mV above and below VCM for 50 ms at the five locked corners and prints the datasheet's recovery table, outside CI |
 | `make wakeup-long` | runs the wake-up with a 2 s record at slow_cold and fast_hot, so that a creep of REF after READY would show, and prints the datasheet's table, outside CI |
+| `make psrr-sweep` | sweeps VDDA's rejection at OUT from 1 Hz to 1 MHz at the five locked corners and draws `doc/plots/psrr_sweep.png`, outside CI |
+| `make ripple-record` | puts 50 mV of 50 Hz on VDDA for 2 s at slow_cold and fast_hot_wcs and fits OUT's final DC shift, outside CI |
 | `make plots` | redraws the datasheet's curves in `doc/plots/`: ac and noise at the five corners, the wake-up at tt and the cutoff against IBIAS |
 
 Every target first makes a virtual environment in `build/venv` from the system's `python3` and

@@ -475,7 +475,8 @@ of them. Every figure here was made by those targets on the thin-oxide reference
 d242f97 (its work tree held changes to documents and to signoff/pending only, so the tables read
 ``d242f97-dirty``), with scp_transconductor and bias_mirror from their extracted layout
 (capacitance only) and every other block from its schematic, as the sign-off configuration
-simulates them. That commit differs from the one that the characteristics name in documents only.
+simulates them. That commit differs from the one that the characteristics name in documents and in
+the operating point's start (a nodeset of REF there, gmin stepped by three here), not in any circuit.
 Each target prints its table in the form given here through ``tools/record_tables.py``, and fails
 when a run printed no figure.
 
@@ -662,18 +663,17 @@ with nothing to mark them. Only a 1 ms drop was run.
 Wake-up over 2 s
 ~~~~~~~~~~~~~~~~
 
-REF's filter holds any error of REF at RELEASE for seconds, and OUT follows it, so the wake-up rows
-judge OUT against a DC solve of the ON state rather than the record's end. The wakeup_long bench
-runs the wakeup bench's deck with its record carried on to 2 s after EN (record_stop at 2.001 s), in
-steps of at most 14 us (record_step), at slow_cold, where REF charges slowest, and at fast_hot,
-where it leaks most. The table's runs were made with a copy of that deck that differed only in those
-two settings and its data file's name; the deck now takes the two as parameters, and its run at
-fast_hot (``signoff sim`` on commit 1151540) gave the same figures to every printed digit. The last
-exit is the last time OUT leaves 1 mV of the ON state's value over the whole record, so a margin
-above zero means that OUT stayed within 1 mV from READY to 2 s.
+A drift of REF after READY would move OUT, so the wake-up rows judge OUT against a DC solve of the
+ON state rather than the record's end. The wakeup_long bench runs the wakeup bench's deck with its
+record carried on to 2 s after EN (record_stop at 2.001 s), in steps of at most 14 us
+(record_step), at slow_cold, where REF charges slowest, and at fast_hot, where it leaks most. The
+last exit is the last time OUT leaves 1 mV of the ON state's value over the whole record, so a
+margin above zero means that OUT stayed within 1 mV from READY to 2 s. The runs started on commit
+d242f97, and the target read the commit when it printed the table; e3e0848 changes documents and
+signoff/pending only.
 
-.. Printed by tools/record_tables.py from ``make wakeup-long``, slow_cold on commit 8a5cac2
-   and fast_hot on commit 630b0af (the first fast_hot run timed out),
+.. Printed by tools/record_tables.py from ``make wakeup-long`` on commit e3e0848-dirty
+   at slow_cold, fast_hot,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
 .. list-table::
@@ -686,24 +686,22 @@ above zero means that OUT stayed within 1 mV from READY to 2 s.
      - OUT's error at 2 s (mV)
      - REF at RELEASE against ON (mV)
    * - slow_cold
-     - 5.68
-     - 9.68
-     - +4.00
-     - -0.320
-     - -0.029
+     - 3.76
+     - 9.31
+     - +5.55
+     - +0.009
+     - -0.085
    * - fast_hot
-     - 4.82
-     - 9.68
-     - +4.86
-     - +0.028
-     - -0.005
+     - 6.16
+     - 9.31
+     - +3.15
+     - +0.013
+     - +0.002
 
-At both corners OUT stays within 1 mV of its ON state from READY to the end of the 2 s record,
-and its error at 2 s is at most 0.32 mV. The wakeup bench's 12 ms record ends 0.29 mV below
-the DC solve at slow_cold and 0.10 mV above it at fast_hot (.ci/run on commit 3e37a8a), so
-between 12 ms and 2 s OUT moves by less than 0.1 mV. The offset of about 0.3 mV between the
-settled transient and the DC solve at slow_cold lies within the 1 mV band, and its cause was
-not traced. A run takes about 25 minutes of analysis (1487 s at slow_cold).
+At both corners OUT stays within 1 mV of its ON state from READY to the end of the 2 s record, and
+its error at 2 s is at most 0.013 mV, since REF's pole near 2 Hz lets REF settle to its leakage
+offset within a second. REF starts RELEASE 0.085 mV under DIV's ON-state value at slow_cold and
+0.002 mV over it at fast_hot. A run takes about 22 minutes of analysis (1341 s at slow_cold).
 
 Input overload
 ~~~~~~~~~~~~~~

@@ -234,7 +234,7 @@ with frequency and the buffer's error grows with it, so VCM moves 45.3 dB (fast_
 (slow_hot) below VDDA (psrr decks of the run that the tables name, run again by hand with REF and
 VCM printed, drawn cells extracted). Both paths follow IBIAS and the ratio of two cap_cmim, so the
 cancellation holds over the corners, the crossings and mismatch: OUT rejects VDDA by at least
-45.3 dB at the five corners (psrr bench, in the run that the tables name), by at least 50.6 dB at
+45.2 dB at the five corners (psrr bench, in the run that the tables name), by at least 50.6 dB at
 the five crossings of the records and by 42.99 to 50.35 dB over six mismatch samples at slow_cold
 and fast_hot (``signoff sim`` of the psrr bench on commit d242f97, drawn cells extracted). Ripple on VSS against the
 bench's ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT

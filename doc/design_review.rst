@@ -443,9 +443,10 @@ with ``signoff sim`` at the five locked corners (schematic buffer, drawn cells e
      - The pseudo-resistor rectified 50 mV of 50 Hz on VDDA into a 2.2 mV shift of OUT in 6 s at
        slow_cold, heading for about 2.9 mV.
      - minor
-     - Measured on the new reference, whose time constant is tens of milliseconds, with the
-       final shift fitted from means over each period.
-     - make ripple-record, its figures in the datasheet.
+     - Measured on the new reference, whose time constant is 0.07 to 0.11 s, with the final
+       shift fitted from means over each period: 2.73 mV at slow_cold. A capacitor that slows the
+       servo met the 1 mV aim but broke the wake-up, so the aim stays open.
+     - make ripple-record, its figures in the datasheet; signoff/pending.
    * - R46
      - READY came 9.64 to 9.67 ms after EN, leaving 3.5% of the 10 ms for the clock.
      - minor

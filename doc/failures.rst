@@ -239,8 +239,8 @@ Buffer's own supply rejection
   phase at 50 Hz, so they partly cancel.
 
   The result, with five replica units, the small output stage of the note on VCM's dip below and
-  the IBIAS pin of the bias chain's note, as committed: at least 45.3 dB on VDDA and 45.4 dB on VSS
-  at the five corners (.ci/run), 50.6 dB or more at the five crossings of ``records/records.toml``,
+  the IBIAS pin of the bias chain's note, as committed: at least 45.2 dB on VDDA and 45.4 dB on VSS
+  at the five corners (.ci/run on commit 9f62904), 50.6 dB or more at the five crossings of ``records/records.toml``,
   and 42.99 to 50.35 dB on VDDA and 43.10 to 50.24 dB on VSS over six mismatch samples at
   slow_cold and fast_hot (``signoff sim``). Two RC sections, the architecture's other candidate, were not built, since the
   single section met the 40 dB aim within REF's area and CHARGE's time.
@@ -258,6 +258,26 @@ Operating point of REF at a crossing with mismatch
   ten (gminfactor 3), which eases no tolerance and adds no guess. The three failing samples then
   solve, and so do all 20 samples of the offset bench at tt, all 20 of the ac bench at that
   crossing and all 80 at the four other corners (``signoff sim`` with ``--samples 20``).
+
+OUT's DC shift under 50 Hz on VDDA
+  With 50 mV of 50 Hz on VDDA, OUT's mean settles 2.73 mV high at slow_cold and 2.06 mV high at
+  fast_hot_wcs (``make ripple-record`` on commit d242f97), against the 1 mV aimed at. The
+  pseudo-resistor conducts in proportion to exp((VG - VS) / n U_T) from whichever end is lower,
+  and VG follows DIV through the servo, so it conducts more while DIV is above REF, and REF
+  climbs. With VG held still instead, the asymmetry reverses. Three attempts put a capacitor on
+  the servo's node RD, so that VG follows DIV's ripple only in part (``signoff sim`` of the
+  ripple_record bench at slow_cold and fast_hot_wcs on a copy of the cell, not committed):
+
+  1. 5 pF: +1.22 mV at slow_cold and +1.46 mV at fast_hot_wcs.
+  2. 10 pF: -0.50 mV and +0.43 mV, within the aim.
+  3. 20 pF: -1.78 mV and -0.88 mV.
+
+  With 10 pF, though, the servo's 0.1 nA needs tens of milliseconds to charge RD at wake-up, so
+  the replica's current into DIV is missing in CHARGE and REF starts RELEASE 1.09 mV under DIV's
+  ON-state value at tt. The wake-up then took 7.80 ms at tt, and at slow_cold and fast_hot_wcs
+  OUT was still outside 1 mV at the record's end (wakeup bench on the same copy). A servo that
+  settles within CHARGE and tracks slowly in ON needs a switched mode of its own, which has not
+  been built. The capacitor was left out, and the shift stays open in signoff/pending.
 
 VCM dipping 18 mV as BOOST fell
   With a boost of 1 uA from a wide NMOS sink and a wide PMOS driver, the wake-up at tt took

@@ -38,78 +38,86 @@ does not depend on where the input's DC sits.
 ## Results
 
 Every figure below was read from one run of `.ci/run` (`make check`) on a clean clone of commit
-3e37a8a, with an empty HOME and the project's shared lock beside the clone, so that run's lock
-check compared it and passed (`signoff lock` passes in the work tree too). All three
-configurations ended in `SIGNOFF PASS`. The transistor figures come from the extracted layout of scp_transconductor and
-bias_mirror (capacitance only) with every other block from its schematic and the schematic
-capacitors. The model rows come from the Verilog-A model that the model bench fits from block
-runs at the same corner. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives
-wcs), fast_hot (ff, 1.32 V, 70 C, bcs), slow_hot (ss, 1.08 V, 70 C, bcs) and fast_hot_wcs (ff,
-1.08 V, 70 C, wcs). `doc/datasheet.rst` gives each figure at each corner.
+9f62904, with an empty HOME and the project's shared lock beside the clone, so that run's lock
+check compared it and passed. All three configurations ended in `SIGNOFF PASS`. The transistor
+figures come from the extracted layout of scp_transconductor and bias_mirror (capacitance only)
+with every other block from its schematic and the schematic capacitors. The model rows come from
+the Verilog-A model that the model bench fits from block runs at the same corner. The corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs), fast_hot (ff, 1.32 V, 70 C, bcs),
+slow_hot (ss, 1.08 V, 70 C, bcs) and fast_hot_wcs (ff, 1.08 V, 70 C, wcs). `doc/datasheet.rst`
+gives each figure at each corner.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.5 Hz | 87.3 Hz (fast_hot_wcs) and 111.5 Hz (slow_hot) | met |
-| cutoff at the crossings (slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C) | 80 to 120 Hz | | 87.3 to 113.3 Hz | met |
-| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.5 Hz (fast_hot_wcs) to 113.4 Hz (slow_hot) | met |
-| cutoff, 20 mismatch samples at ss, 1.32 V, 0 C, passives bcs | 80 to 120 Hz | | 110.3 to 115.8 Hz, every sample solved | met |
-| output noise, 0.5 to 250 Hz | at most 40 uVrms | 20.9 uVrms | 23.5 uVrms (fast_hot) | met |
-| THD at 70 mVrms, 20 Hz | at most 1 % | 0.31 % | 0.48 % (slow_cold) | met |
+| -3 dB cutoff, extracted core | 80 to 120 Hz | 100.6 Hz | 87.4 Hz (fast_hot_wcs) and 111.4 Hz (slow_hot) | met |
+| cutoff at the crossings (slow_hot and fast_hot_wcs at 1.08 and 1.32 V, 0 and 70 C) | 80 to 120 Hz | | 87.4 to 113.4 Hz | met |
+| cutoff, 20 mismatch samples at each corner but tt | 80 to 120 Hz | | 85.6 Hz (fast_hot_wcs) to 113.4 Hz (slow_hot) | met |
+| cutoff, 20 mismatch samples at ss, 1.32 V, 0 C, passives bcs | 80 to 120 Hz | | 110.4 to 115.8 Hz, every sample solved | met |
+| output noise, 0.5 to 250 Hz | at most 40 uVrms | 25.4 uVrms | 28.1 uVrms (slow_hot) | met |
+| THD at 70 mVrms, 20 Hz | at most 1 % | 0.31 % | 0.47 % (slow_cold) | met |
 | THD at the crossings (fast_hot_wcs at 0 and 70 C) | at most 1 % | | 0.58 % (0 C) | met |
-| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 75.5 dB | 74.2 dB (slow_cold) | met |
-| dynamic range, stretch | at least 70 dB | 75.5 dB | 74.2 dB (slow_cold) | met |
-| dynamic range, aim of the new reference | at least 76 dB | 75.5 dB | 74.2 dB (slow_cold); met at fast_hot and slow_hot | missed, pending |
+| dynamic range, model: output at 1 % THD over output noise | at least 62 dB | 73.5 dB | 72.2 dB (slow_cold) | met |
+| dynamic range, stretch | at least 70 dB | 73.5 dB | 72.2 dB (slow_cold) | met |
+| dynamic range, aim of the filtered reference | at least 76 dB | 73.5 dB | 72.2 dB (slow_cold); 75.0 dB at best (slow_hot) | missed, pending |
 | model cutoff against the transistors' | at most 5 % | 0.72 % | 1.75 % (slow_hot) | met |
-| model gain at 20 Hz against the transistors' | at most 0.05 dB | 0.0050 dB | 0.0082 dB (slow_cold) | met |
-| active analog power | at most 350 nW | 274.6 nW | (tt only) | met |
-| power-down VDDA current | at most 10 nA | | 2.53 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
-| supply rejection at 50 Hz, VDDA to OUT | at least 40 dB | 71.4 dB | 45.7 dB (slow_cold) | met |
-| rejection of 10 mV at 50 Hz on VSS, OUT against VSS | at least 40 dB | 75.2 dB | 59.7 dB (fast_hot) | met |
-| REF at RELEASE against its ON state | within 0.1 mV | -0.003 mV | -0.029 mV (slow_cold) | met |
-| REF's offset from the divider by leakage | within 0.2 mV | 0.036 mV | 0.126 mV (slow_hot) | met |
-| VCM's own noise at OUT, 0.5 to 250 Hz | at most 5 uVrms | 6.3 uVrms | 8.3 uVrms (fast_hot); 5.2 uVrms at best (slow_cold) | missed, pending |
-| fixed bias line's share of OUT's noise power | at most 10 % | 33.9 % | 35.8 % (slow_cold); 32.2 % at best (fast_hot) | missed, pending |
-| wake-up, EN to OUT within 1 mV of the ON state's DC solve | at most 10 ms | 4.99 ms | 5.72 ms (slow_cold) | met |
-| wake-up, 8 mismatch samples at slow_cold and fast_hot_wcs | at most 10 ms | | 6.19 ms (slow_cold) | met |
-| wake-up, input 20 mV above and below VCM, slow_cold and fast_hot_wcs | at most 10 ms | | 5.53 ms (slow_cold, 20 mV below) | met |
-| READY minus wake-up, every wake-up run above | at least 0 ms | 4.68 ms | 3.48 ms (slow_cold, mismatch sample) | met |
-| EN low for one clock in SETTLE: lowest pin against VSS | at least -10 mV | | -8.31 mV (slow_cold) | met |
-| EN low for one clock in SETTLE: highest pin against VDDA | at most 10 mV | | -383 mV (slow_cold) | met |
-| EN low for one clock in SETTLE: wake-up from the second edge | at most 10 ms | | 5.08 ms (fast_hot_wcs), READY 4.59 ms after it | met |
-| whole macro after wake-up, gain at 20 Hz | -0.5 to 0.5 dB | 0.012 dB | 0.041 dB (slow_cold) | met |
-| whole macro after wake-up, 20 Hz over 1 kHz | at least 34 dB | 58.8 dB | 50.0 dB (fast_hot_wcs) | met |
-| mid-rail buffer phase margin, normal | at least 45 deg | 85.2 deg | 60.7 deg (slow_hot) | met |
-| mid-rail buffer phase margin, boost while charging | at least 45 deg | 84.5 deg | 79.7 deg (fast_hot) | met |
-| mid-rail buffer phase margin, boost after release | at least 45 deg | 84.8 deg | 80.5 deg (fast_hot, slow_hot) | met |
-| precharge buffer phase margin | at least 45 deg | 90.9 deg | 90.6 deg (fast_hot) | met |
+| model gain at 20 Hz against the transistors' | at most 0.05 dB | 0.0052 dB | 0.0080 dB (slow_cold) | met |
+| active analog power | at most 350 nW | 269.1 nW | (tt only) | met |
+| power-down VDDA current | at most 10 nA | | 2.52 nA (fast_hot, VDDD 1.08 and 1.32 V) | met |
+| supply rejection at 50 Hz, VDDA to OUT | at least 40 dB (stretch) | 57.4 dB | 45.2 dB (slow_cold) | met |
+| rejection of 10 mV at 50 Hz on VSS, OUT against VSS | at least 40 dB | 57.9 dB | 45.4 dB (slow_cold) | met |
+| REF at RELEASE against DIV's ON state | within 0.1 mV | -0.002 mV | -0.085 mV (slow_cold) | met |
+| REF at READY against DIV's ON state | within 0.3 mV | -0.008 mV | -0.084 mV (slow_cold) | met |
+| REF at the wake-up record's end against DIV's ON state | within 0.3 mV | -0.008 mV | -0.082 mV (slow_cold) | met |
+| REF's offset from the divider by leakage | within 0.2 mV | 0.038 mV | 0.102 mV (fast_hot) | met |
+| IBIAS sink's headroom beyond 4 U_T, VDDA 1.08 and 1.32 V | at least 0 mV | 81.2 mV | 24.8 mV (fast_hot and fast_hot_wcs, 1.08 V) | met |
+| VCM's own noise at OUT, 0.5 to 250 Hz | at most 5 uVrms (stretch) | 16.4 uVrms | 18.3 uVrms (slow_hot); 15.4 uVrms at best (slow_cold) | missed, pending |
+| fixed bias line's share of OUT's noise power | at most 10 % (stretch) | 20.1 % | 21.3 % (fast_hot_wcs); 19.3 % at best (fast_hot) | missed, pending |
+| wake-up, EN to OUT within 1 mV of the ON state's DC solve | at most 10 ms | 5.52 ms | 6.77 ms (fast_hot_wcs) | met |
+| wake-up, 8 mismatch samples at slow_cold and fast_hot_wcs | at most 10 ms | | 6.86 ms | met |
+| wake-up, input 20 mV above and below VCM, slow_cold and fast_hot_wcs | at most 10 ms | | 6.78 ms | met |
+| READY minus wake-up, every wake-up run above | at least 0 ms | 3.78 ms | 2.45 ms (mismatch sample) | met |
+| EN low for one clock in SETTLE: lowest pin against VSS | at least -10 mV | | -7.16 mV (slow_cold) | met |
+| EN low for one clock in SETTLE: highest pin against VDDA | at most 10 mV | | -151.9 mV (fast_hot_wcs) | met |
+| EN low for one clock in SETTLE: wake-up from the second edge | at most 10 ms | | 6.67 ms, READY 2.64 ms after it | met |
+| whole macro after wake-up, gain at 20 Hz | -0.5 to 0.5 dB | 0.013 dB | 0.039 dB (slow_cold) | met |
+| whole macro after wake-up, 20 Hz over 1 kHz | at least 34 dB | 59.0 dB | 50.1 dB (fast_hot_wcs) | met |
+| mid-rail buffer phase margin, normal | at least 45 deg | 100.4 deg | 82.1 deg (fast_hot) | met |
+| mid-rail buffer phase margin, boost while charging | at least 45 deg | 76.0 deg | 73.9 deg (slow_hot) | met |
+| mid-rail buffer phase margin, boost after release | at least 45 deg | 76.0 deg | 74.0 deg (slow_hot) | met |
+| precharge buffer phase margin | at least 45 deg | 90.7 deg | 90.4 deg (fast_hot) | met |
 | follower sinks over the currents they copy (bias bench) | 0.95 to 1.05 | | 0.964 (fast_hot, 1.32 V) | met |
 | sequencer bench, failed checks (RTL and gate netlist) | 0 | 0 | | met |
 | sequencer outputs unknown after reset (RTL and gate netlist) | 0 | 0 | | met |
 | routing violations after the stock flow | 0 | 0 | | met |
-| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | | 9.40 ns setup (slow), 0.127 ns hold (fast) | met |
-| output offset, one sigma of 20 samples | reported | 0.56 mV | | measured |
+| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | | 9.41 ns setup (slow), 0.135 ns hold (fast) | met |
+| output offset, one sigma of 20 samples | reported | 0.62 mV | | measured |
+
+Every MOS of the cells is sg13_lv, which a unit test checks by reading each cell (it is shown
+failing on a thick-oxide case in `tests/cases/`). The reference holds its filtered node with a
+thin-oxide NMOS pair whose drains cascodes hold near REF, and a servoed pseudo-resistor of short
+units into 36 pF. REF's filter alone passes 50 Hz 35 to 41 dB below VDDA, and the buffer's own
+error at 50 Hz is of the same size and near opposite phase, so VCM moves 45 to 64 dB below VDDA.
+Away from 50 Hz the rejection is lower, about 10 dB at 1 Hz and, for OUT against VCM, near 0 dB
+from 10 to 200 kHz (`make psrr-sweep`, datasheet). The design review's findings R43 to R51 and
+the attempts that led here are in `doc/design_review.rst` and `doc/failures.rst`. The thick-oxide
+reference of commit 7a9ad8a gave 45.7 dB at slow_cold with devices outside the specification's set.
 
 The three planted faults were each caught in the same run: swapped capacitors by the cutoff
 row, C2's plates on ground by the model's cutoff agreement, and a SETTLE count loaded one
 cycle long by the sequencer bench. The swapped quad gates of scp_transconductor were caught by
 its LVS. `signoff/pending` lists the three open stretch rows, VCM's noise, the bias line's
-noise share and the 76 dB aim of the dynamic range, each with its reason and its three
-recorded attempts in `doc/failures.rst`, and the leaves and macros not drawn or built yet. The
-supply rejection at slow_cold meets its row but falls 4.3 dB short of the 50 dB it was designed
-for, because the bench's IBIAS sink leaves saturation there (design review, R41). The offset
-row is the one-sigma spread of V(OUT) minus V(VCM) over the samples. Its mean is the output
-follower's Vsg, by which OUT sits above the core's output by design. The run took 2638 s of
-ngspice and command analysis time in all (185 unit tests first), the longest benches being
-wakeup (21 runs, 737 s) and thd (7 runs, 658 s), and the whole of `.ci/run` took 8 minutes 8
-seconds of wall time on 8 cores, of which the first 3.5 minutes shared the machine with
-records outside CI. A later run on a clean clone of commit a31cdb2, which
-changes documents, the records and their tools, and the command benches' code (one ngspice
-runner, the wakeup deck's record length as a parameter), but no circuit or row, printed the
-same table at every corner (tools/datasheet_tables.py on both runs), passed 191 unit tests
-and took 2528 s of analysis and 8 minutes 9 seconds of wall time on 8 cores, one of them busy
-with a record outside CI. It ran with no `../shared` beside the clone, so its lock check had
-nothing to compare. `doc/corners.rst` keeps the cutoff's spread budget and the table of
-`make crossings`, and `doc/model.rst` the model, its fit and its sweeps.
+noise share and the 76 dB aim of the dynamic range, the 1 mV aim of OUT's shift under 50 mV of
+50 Hz on VDDA (2.73 mV at slow_cold, `make ripple-record`), each with its reason and its
+recorded attempts in `doc/failures.rst`, and the leaves and macros not drawn or built yet. READY
+comes 302 clock cycles after the sequence starts, 9.31 ms after EN at most, which holds within
+10 ms for a clock up to 7 % slow. The offset row is the one-sigma spread of V(OUT) minus V(VCM)
+over the samples; its mean is the output follower's Vsg. The run took 3954 s of ngspice and
+command analysis time in all (223 unit tests first), the longest benches being wakeup (21 runs,
+1559 s), function (5 runs, 670 s) and ac (113 runs, 630 s), and the whole of `.ci/run` took 11
+minutes 55 seconds of wall time on 8 cores, which it shared throughout with records outside CI,
+so both figures read high. `doc/corners.rst` keeps the cutoff's spread budget and the table of
+`make crossings` (made on an earlier design and not run again), and `doc/model.rst` the model,
+its fit and its sweeps.
 
 ## Drawn cells
 

@@ -4,7 +4,7 @@ fusedlowpass datasheet
 fusedlowpass is a second-order Butterworth lowpass with a 98 Hz cutoff for the ECG/EEG channel
 of a wearable sensor, built as a power-gated analog hard macro on IHP SG13G2. It takes the
 front-end amplifier's output, referred to the VCM pin that it provides, and drives the 1 pF
-sampling capacitor of the ADC. It draws about 275 nW from a 1.08 to 1.32 V supply, and a
+sampling capacitor of the ADC. It draws about 270 nW from a 1.08 to 1.32 V supply, and a
 wake-up sequencer on the digital supply brings it from power-down to a settled output in under
 7 ms (see Electrical characteristics for the run and the view of each figure).
 
@@ -168,7 +168,7 @@ only once the clock runs again, so CLK must keep running until every control is 
 
 The logic bench (``make logic``) checks each of these rules on the RTL and on a netlist of the
 kit's standard cells made by Yosys, around a model of the macro that settles within 1 mV as
-late as the slowest wake-up of the sign-off (6.31 ms, a mismatch sample at slow_cold).
+late as the slowest wake-up of the sign-off (6.86 ms, a mismatch sample at fast_hot_wcs).
 
 Interface rules
 ---------------
@@ -177,7 +177,7 @@ Interface rules
   supply that returns with EN high finds the core without its precharge while READY stays
   high. After a drop of 1 ms OUT needs up to 8.1 ms (slow_cold) to come back within 1 mV
   (Records outside CI); longer drops were not run.
-* The output is valid once READY is high. READY comes at least 3.48 ms after the output has
+* The output is valid once READY is high. READY comes at least 2.45 ms after the output has
   settled within 1 mV in every wake-up run of the sign-off (table below), and the 2 s records
   of the wake-up keep OUT within 1 mV of the ON state's DC solve after READY (Records outside
   CI).
@@ -191,13 +191,13 @@ Interface rules
   3 % per volt keeps this path 60 dB down.
 * The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
   and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
-  ``--at input_offset=-0.1,-0.05,0.05,0.1`` (``signoff sim`` on commit 3e37a8a, drawn cells
-  extracted) the wake-up is 5.67, 5.48, 5.15 and 5.14 ms at fast_hot_wcs and 7.17, 6.44, 5.99
-  and 5.02 ms at slow_cold, and READY still follows the settled output by at least 2.50 ms
-  (slow_cold, 100 mV below VCM). Wider offsets were not run.
+  ``--at input_offset=-0.1,-0.05,0.05,0.1`` (``signoff sim`` on commit e93d738, drawn cells
+  extracted) the wake-up is 6.83, 6.80, 6.75 and 6.71 ms at fast_hot_wcs and 4.74, 4.41, 3.75
+  and 3.75 ms at slow_cold, and READY still follows the settled output by at least 2.47 ms
+  (fast_hot_wcs, 100 mV below VCM). Wider offsets were not run.
 * EN may fall and rise again at any time. With EN low for one clock in SETTLE, IBIAS, IN, OUT
-  and VCM stay within 8.3 mV below VSS and 383 mV below VDDA, and the wake-up from the second
-  edge is at most 5.08 ms (enable_drop rows, in the run that the tables name, drawn cells
+  and VCM stay within 7.2 mV below VSS and 152 mV below VDDA, and the wake-up from the second
+  edge is at most 6.67 ms (enable_drop rows, in the run that the tables name, drawn cells
   extracted). The control pins, driven by the kit's sg13g2_buf_1, overshoot to 29.9 mV below
   VSS and 33.5 mV above VDDA for a few nanoseconds on their own edges at slow_cold, in every
   wake-up; those excursions are the drivers' and are not held to the rows' 10 mV.

@@ -17,11 +17,11 @@ module macro_model #(
     // C1's start error at fast_hot_wcs (Design failures, Followers' own offsets)
     parameter real PRECHARGE_ERROR_MV = 8.8,
 
-    // The slowest wake-up is 6.193 ms from EN to within 1 mV (wakeup bench,
-    // slow_cold mismatch sample 5, .ci/run on commit 11ab1b2, drawn cells
-    // extracted, the rest schematic). RELEASE comes 2.531 ms after EN in that
-    // bench, which leaves 3.662 ms from RELEASE.
-    parameter real RELEASE_TO_SETTLED_NS = 3.662e6,
+    // The slowest wake-up is 6.859 ms from EN to within 1 mV (wakeup bench,
+    // fast_hot_wcs mismatch sample 1, .ci/run on commit 9f62904, drawn cells
+    // extracted, the rest schematic). RELEASE comes 3.749 ms after EN in that
+    // bench, which leaves 3.110 ms from RELEASE.
+    parameter real RELEASE_TO_SETTLED_NS = 3.110e6,
 
     parameter real BAND_MV = 1.0
 ) (

@@ -5,7 +5,7 @@ hard macro on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is a 1
 second-order Butterworth lowpass made of four PMOS source-coupled-pair followers in a
 subthreshold gm-C biquad, after "A 1.5 V, 50 nA, 100 Hz, 73 dB-DR, Subthreshold Lowpass Filter
 for EEG/ECG Recording" (sections II and III). It runs from 1.08 to 1.32 V over 0 to 70 C, takes
-275 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
+269 nW at 1.2 V (see Results), and a SystemVerilog sequencer brings it from power-down to a settled
 output within a few milliseconds. Every MOS is an sg13_lv device, and a unit test reads every cell
 to keep it so. Its VCM is a third of the supply filtered by a servoed pseudo-resistor into 36 pF,
 and OUT rejects ripple at 50 Hz on either supply by at least 45 dB (see Results).
@@ -142,8 +142,9 @@ below it on its own VSS port, which the bias tree wires to its ground.
 Each cell has a configuration of its own (`signoff/CELL.toml`) with one row on that block
 alone. The transconductance row is set from the cutoff budget: 115 to 142 nS puts the cutoff in
 88 to 108 Hz with the nominal capacitors, so 80 to 120 Hz still holds with them 10 % off either
-way. The figures below are from the same `.ci/run` on commit 3e37a8a, on the extracted layout
-(capacitance only). Both cells end in `SIGNOFF PASS`, and in scp_transconductor the
+way. The own rows below are from the same `.ci/run` on commit 9f62904, on the extracted layout
+(capacitance only); the sizes, wiring capacitance and LU.b figures are from the run on commit
+3e37a8a, and neither cell has changed since. Both cells end in `SIGNOFF PASS`, and in scp_transconductor the
 swapped-gate fault (`tests/faults/swapped_quad_gates.patch`) is caught by LVS.
 
 | Cell | Size | Wiring | DRC, LVS | Own row and limit | tt | slow_cold | fast_hot_wcs |

@@ -25,7 +25,7 @@ XMR5 RD VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.9
 XMF VDDG RD VG VSS sg13_lv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower, W/L 1/50 as the bias units, so its Vgs passes 4 UT
 XMFS1 VG NB FS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the bias line
 XMFS2 FS NB VSS VSS sg13_lv_nmos w=1u l=25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR1 REF VG PR1 VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two units in series, 1.1 to 1.8 GOhm over the corners. Their gate current over their conductance grows as L squared
+XMPR1 REF VG PR1 VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two units in series, 1.7 to 2.9 GOhm over the corners. Their gate current over their conductance grows as L squared
 XMPR2 PR1 VG DIV VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMBY REF PRECHARGE DIV VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ shorts the filter in CHARGE and power-down; minimum gate, since it leaks into DIV while on
 XCREF REF VSS cap_cmim w=155u l=155u $ 36 pF

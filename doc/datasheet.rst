@@ -175,8 +175,8 @@ Interface rules
 
 * EN must be low whenever VDDA is off. The sequencer runs on VDDD and cannot see VDDA, so a
   supply that returns with EN high finds the core without its precharge while READY stays
-  high. After a drop of 1 ms OUT needs up to 8.1 ms (slow_cold) to come back within 1 mV
-  (Records outside CI); longer drops were not run.
+  high. After a drop of 1 ms OUT needs up to 218 ms (fast_hot_wcs) to come back within 1 mV,
+  because REF recovers through its filter (Records outside CI); longer drops were not run.
 * The output is valid once READY is high. READY comes at least 2.45 ms after the output has
   settled within 1 mV in every wake-up run of the sign-off (table below), and the 2 s records
   of the wake-up keep OUT within 1 mV of the ON state's DC solve after READY (Records outside
@@ -608,7 +608,7 @@ from the middle of VDDA's rising edge, and the record runs on for 1985 ms after 
 stays high throughout, because the sequencer cannot see VDDA (the post script fails
 otherwise).
 
-.. Printed by tools/record_tables.py from ``make supply-drop`` on commit a31e7b0
+.. Printed by tools/record_tables.py from ``make supply-drop`` on commit 74c3019-dirty
    at tt, slow_cold, fast_hot, slow_hot, fast_hot_wcs,
    drawn cells extracted (capacitance only) and other blocks from their schematics.
 
@@ -622,43 +622,47 @@ otherwise).
      - VDDA's return to OUT within 1 mV (ms)
      - Error at the record's end (mV)
    * - tt
-     - 0.6678
-     - 0.022
-     - -532.0
-     - 3.29
-     - -0.011
+     - 0.6674
+     - 0.038
+     - -534.5
+     - 2.31
+     - -0.075
    * - slow_cold
-     - 0.6946
-     - 0.008
-     - -517.1
-     - 8.05
-     - -0.046
+     - 0.6943
+     - 0.011
+     - -523.4
+     - 7.44
+     - +0.043
    * - fast_hot
-     - 0.6227
-     - 0.029
-     - -563.8
-     - 7.51
-     - -0.008
+     - 0.6242
+     - 0.094
+     - -574.4
+     - 189.16
+     - -0.152
    * - slow_hot
-     - 0.6365
-     - 0.012
-     - -518.5
-     - 4.09
-     - -0.028
+     - 0.6364
+     - 0.013
+     - -519.8
+     - 8.52
+     - -0.036
    * - fast_hot_wcs
-     - 0.5441
-     - 0.096
-     - -489.3
-     - 4.98
-     - -0.079
+     - 0.5453
+     - 0.152
+     - -500.0
+     - 218.16
+     - -0.333
 
-While VDDA is off, OUT falls to between 0.06 and 0.25 V. It is back within 1 mV 3.3 ms after
-VDDA returns at tt and 8.1 ms after at slow_cold, the slowest corner, where it first overshoots
-by 12.9 mV about 0.8 ms after the return (read from the records). The filtered reference
-leaves no slow tail that the record shows: at the end of the 2 s record OUT is within 0.08 mV
-of its level before the drop at every corner (REF itself was not recorded). READY stays high all
-the while, so samples taken within 9 ms of the supply's return can be off by more than 1 mV
-with nothing to mark them. Only a 1 ms drop was run.
+While VDDA is off, OUT falls by 0.50 to 0.57 V. It is back within 1 mV 2.3 ms after VDDA returns at
+tt and 7.4 and 8.5 ms after at slow_cold and slow_hot, but 189 ms at fast_hot and 218 ms at
+fast_hot_wcs. REF's bypass stays open in ON, so after the drop REF can only come back through the
+pseudo-resistor, whose time constant is 0.07 s at ff and 70 C; at ss the leakage that empties REF
+while VDDA is off is far smaller (REF itself was not recorded, so this is inferred from OUT). At
+the end of the 2 s record OUT is within 0.33 mV of its level before the drop at every corner.
+READY stays high all the while, so samples taken within about 220 ms of the supply's return can
+be off by more than 1 mV with nothing to mark them. Only a 1 ms drop was run. The runs started on
+commit d242f97 and the later ones on d0ca856, which changes only the operating point's start; the
+target read the commit when it printed the table, and 74c3019 changes the logic bench's model and
+documents only.
 
 Wake-up over 2 s
 ~~~~~~~~~~~~~~~~

@@ -115,7 +115,12 @@ over the samples; its mean is the output follower's Vsg. The run took 3954 s of 
 command analysis time in all (223 unit tests first), the longest benches being wakeup (21 runs,
 1559 s), function (5 runs, 670 s) and ac (113 runs, 630 s), and the whole of `.ci/run` took 11
 minutes 55 seconds of wall time on 8 cores, which it shared throughout with records outside CI,
-so both figures read high. `doc/corners.rst` keeps the cutoff's spread budget and the table of
+so both figures read high. A later run on a clean clone of commit 74c3019, which changes the
+logic bench's model of the macro (its settling time, from this run's slowest wake-up) and
+documents, ended in `SIGNOFF PASS` for all three configurations too, printed the same table at
+every corner (tools/datasheet_tables.py on both runs) and took 2458 s of analysis and 8 minutes
+6 seconds of wall time on 8 cores, shared for its first minutes with a record outside CI.
+`doc/corners.rst` keeps the cutoff's spread budget and the table of
 `make crossings` (made on an earlier design and not run again), and `doc/model.rst` the model,
 its fit and its sweeps.
 

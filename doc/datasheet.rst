@@ -199,7 +199,7 @@ Interface rules
   and VCM stay within 7.2 mV below VSS and 152 mV below VDDA, and the wake-up from the second
   edge is at most 6.67 ms (enable_drop rows, in the run that the tables name, drawn cells
   extracted). The control pins, driven by the kit's sg13g2_buf_1, overshoot to 29.9 mV below
-  VSS and 33.5 mV above VDDA for a few nanoseconds on their own edges at slow_cold, in every
+  VSS and 33.8 mV above VDDA for a few nanoseconds on their own edges at slow_cold, in every
   wake-up; those excursions are the drivers' and are not held to the rows' 10 mV.
 * OUT sits one PMOS Vsg above the core's output, so the ADC should take VCM plus that shift as
   its reference, or be calibrated. The shift's spread over mismatch is in the table.

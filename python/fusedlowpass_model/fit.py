@@ -33,15 +33,15 @@ NOISE_HIGH = 250.0
 # largest misfit that still counts as the assumed shape, over the fitted points
 TANH_MISFIT = 0.02
 NOISE_MISFIT = 0.15
+LINE_MISFIT = 0.01
+CONDUCTANCE_MISFIT = 0.05
+LIMIT_RATIO = (0.85, 1.3)
+CAPACITOR_SPREAD = 0.01
 
 # poles tried for VCM's filtered noise, log-spaced
 POLE_LOWEST = 0.01
 POLE_HIGHEST = 1000.0
 POLE_STEPS = 241
-LINE_MISFIT = 0.01
-CONDUCTANCE_MISFIT = 0.05
-LIMIT_RATIO = (0.85, 1.3)
-CAPACITOR_SPREAD = 0.01
 
 
 def tanh_curve(drive, limit, linear_range, offset):

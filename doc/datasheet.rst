@@ -185,10 +185,10 @@ Interface rules
   10 nA x T / 300.15 K and stay saturated with 0.37 V across it, the pin's lowest level. A
   cascoded NMOS sink of sg13_lv devices like the bench's (2 um by 100 um bottom devices under
   1.4 um by 70 um cascodes, both W/L near 1/50) keeps each device at least 24.8 mV beyond 4 U_T at
-  every corner and both supply ends (ibias_sink_headroom row), and its current then moves by about
-  0.3 % per volt of the pin at slow_cold. The output follower's current source turns a relative
-  change of IBIAS into about n U_T (30 mV) times as much on OUT, so a sink that moves by less than
-  3 % per volt keeps this path 60 dB down.
+  every corner and both supply ends (ibias_sink_headroom row, in the run that the tables name).
+  The output follower's current source turns a relative change of IBIAS into about n U_T (30 mV)
+  times as much on OUT, so, by that estimate, a sink that moves by less than 3 % per volt keeps
+  this path 60 dB down.
 * The wake-up holds for an input DC anywhere within 100 mV of VCM. The sign-off runs 20 mV above
   and below VCM at slow_cold and fast_hot_wcs. With the wakeup_offset bench at
   ``--at input_offset=-0.1,-0.05,0.05,0.1`` (``signoff sim`` on commit e93d738, drawn cells

@@ -120,6 +120,10 @@ logic bench's model of the macro (its settling time, from this run's slowest wak
 documents, ended in `SIGNOFF PASS` for all three configurations too, printed the same table at
 every corner (tools/datasheet_tables.py on both runs) and took 2458 s of analysis and 8 minutes
 6 seconds of wall time on 8 cores, shared for its first minutes with a record outside CI.
+A run on a clean clone of commit 8cfa082, which moves constants in the model's fit, alone on the
+machine, ended in `SIGNOFF PASS` for all three configurations with the same table and took
+1976 s of analysis and 6 minutes 23 seconds of wall time on 8 cores, against the budget of
+10,800 s.
 `doc/corners.rst` keeps the cutoff's spread budget and the table of
 `make crossings` (made on an earlier design and not run again), and `doc/model.rst` the model,
 its fit and its sweeps.

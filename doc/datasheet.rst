@@ -4,9 +4,9 @@ fusedlowpass datasheet
 fusedlowpass is a second-order Butterworth lowpass with a 98 Hz cutoff for the ECG/EEG channel
 of a wearable sensor, built as a power-gated analog hard macro on IHP SG13G2. It takes the
 front-end amplifier's output, referred to the VCM pin that it provides, and drives the 1 pF
-sampling capacitor of the ADC. It draws about 270 nW from a 1.08 to 1.32 V supply, and a
-wake-up sequencer on the digital supply brings it from power-down to a settled output in under
-7 ms (see Electrical characteristics for the run and the view of each figure).
+sampling capacitor of the ADC. It draws about 270 nW at 1.2 V and 27 C from a 1.08 to 1.32 V
+supply, and a wake-up sequencer on the digital supply brings it from power-down to a settled
+output in under 7 ms (see Electrical characteristics for the run and the view of each figure).
 
 Design
 ------
@@ -86,7 +86,7 @@ Pins
    * - VCM
      - output
      - mid-rail reference for the front end, VDDA/3 at DC and filtered by a pole near 2 Hz, so
-       50 Hz ripple on either supply is held off it; no DC load
+       50 Hz ripple on either supply is held off it; no DC load, and at most 5 pF
    * - BIAS_ON, RELEASE, BOOST
      - input
      - controls from the sequencer at VDDD levels, all low in power-down
@@ -233,11 +233,12 @@ to 39 dB below VDDA. The two are near opposite phase at 50 Hz, since the filter'
 with frequency and the buffer's error grows with it, so VCM moves 45.3 dB (fast_hot) to 64.2 dB
 (slow_hot) below VDDA (psrr decks of the run that the tables name, run again by hand with REF and
 VCM printed, drawn cells extracted). Both paths follow IBIAS and the ratio of two cap_cmim, so the
-cancellation holds over the corners, the crossings and mismatch: OUT rejects VDDA by at least
-45.2 dB at the five corners (psrr bench, in the run that the tables name), by at least 50.6 dB at
-the five crossings of the records and by 42.99 to 50.35 dB over six mismatch samples at slow_cold
-and fast_hot (``signoff sim`` of the psrr bench on commit d242f97, drawn cells extracted). Ripple on VSS against the
-bench's ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
+cancellation holds over the corners and the crossings: OUT rejects VDDA by at least 45.2 dB at
+the five corners (psrr bench, in the run that the tables name) and by at least 50.6 dB at the
+five crossings of the records. Mismatch unbalances the two paths. Six samples at slow_cold and
+fast_hot gave 42.99 to 50.35 dB (``signoff sim`` of the psrr bench on commit d242f97, drawn cells
+extracted), but a mismatch sample at fast_hot can fall below the stretch row's 40 dB. Ripple on
+VSS against the bench's ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
 against VSS rejects it by at least 45.4 dB (slow_cold, vss_ripple bench, in the run that the
 tables name). The rejection falls away from 50 Hz: below REF's pole near 2 Hz VCM follows a third
 of VDDA, and above the buffer's crossover of a few kilohertz VCM follows VDDA nearly one to one

@@ -235,15 +235,17 @@ with frequency and the buffer's error grows with it, so VCM moves 45.3 dB (fast_
 VCM printed, drawn cells extracted). Both paths follow IBIAS and the ratio of two cap_cmim, so the
 cancellation holds over the corners and the crossings: OUT rejects VDDA by at least 45.2 dB at
 the five corners (psrr bench, in the run that the tables name) and by at least 50.6 dB at the
-five crossings of the records. Mismatch unbalances the two paths. Six samples at slow_cold and
-fast_hot gave 42.99 to 50.35 dB (``signoff sim`` of the psrr bench on commit d242f97, drawn cells
-extracted), but a mismatch sample at fast_hot can fall below the stretch row's 40 dB. Ripple on
-VSS against the bench's ground moves REF, VCM, IN and OUT together, since REF's capacitor returns to VSS, and OUT
-against VSS rejects it by at least 45.4 dB (slow_cold, vss_ripple bench, in the run that the
-tables name). The rejection falls away from 50 Hz: below REF's pole near 2 Hz VCM follows a third
-of VDDA, and above the buffer's crossover of a few kilohertz VCM follows VDDA nearly one to one
-(Supply rejection over frequency, below). The thick-oxide reference of commit 7a9ad8a gave 45.7 dB
-at slow_cold and 71.4 dB at tt, with devices outside the specification's set.
+five crossings of the records (ss_high_cold; ``signoff sim`` of the psrr bench at each crossing
+on commit c742ee2, drawn cells extracted). Mismatch unbalances the two paths. Six samples at
+slow_cold and fast_hot gave 42.99 to 50.35 dB (``signoff sim`` of the psrr bench on commit
+d242f97, drawn cells extracted), but a mismatch sample at fast_hot can fall below the stretch
+row's 40 dB. Ripple on VSS against the bench's ground moves REF, VCM, IN and OUT together, since
+REF's capacitor returns to VSS, and OUT against VSS rejects it by at least 45.4 dB (slow_cold,
+vss_ripple bench, in the run that the tables name). The rejection falls away from 50 Hz: below
+REF's pole near 2 Hz VCM follows a third of VDDA, and above the buffer's crossover of a few
+kilohertz VCM follows VDDA nearly one to one (Supply rejection over frequency, below). The
+thick-oxide reference of commit 7a9ad8a gave 45.7 dB at slow_cold and 71.4 dB at tt, with devices
+outside the specification's set.
 
 The noise bench's post script splits the output noise power by block and device kind. At tt, in the
 run that the tables name (drawn cells extracted), the core's PMOS pairs give about 23 %, its NMOS

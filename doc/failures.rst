@@ -240,7 +240,8 @@ Buffer's own supply rejection
 
   The result, with five replica units, the small output stage of the note on VCM's dip below and
   the IBIAS pin of the bias chain's note, as committed: at least 45.2 dB on VDDA and 45.4 dB on VSS
-  at the five corners (.ci/run on commit 9f62904), 50.6 dB or more at the five crossings of ``records/records.toml``,
+  at the five corners (.ci/run on commit 9f62904), 50.6 dB or more at the five crossings of
+  ``records/records.toml`` (``signoff sim`` of the psrr bench on commit c742ee2),
   and 42.99 to 50.35 dB on VDDA and 43.10 to 50.24 dB on VSS over six mismatch samples at
   slow_cold and fast_hot (``signoff sim``). Two RC sections, the architecture's other candidate, were not built, since the
   single section met the 40 dB aim within REF's area and CHARGE's time.
